@@ -13,15 +13,15 @@ VREFL refl_src 0 PWL(0 0 1u 0.3)
 XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
 
 * codes through 1.2 kohm drivers
-* code schedule 0:0,9e-06:1,1e-05:15,1.1e-05:16,1.2e-05:17,1.3e-05:63,1.4e-05:64,1.5e-05:127,1.6e-05:128,1.7e-05:129,1.8e-05:191,1.9e-05:200,2e-05:239,2.1e-05:240,2.2e-05:254,2.3e-05:255 --ramp 1e-06, typed out by benches/code_pwl.py
-VD0 d0_src 0 PWL(0 0 1e-06 0 9e-06 0 9.001e-06 {dvdd} 1.1e-05 {dvdd} 1.1001e-05 0 1.2e-05 0 1.2001e-05 {dvdd} 1.4e-05 {dvdd} 1.4001e-05 0 1.5e-05 0 1.5001e-05 {dvdd} 1.6e-05 {dvdd} 1.6001e-05 0 1.7e-05 0 1.7001e-05 {dvdd} 1.9e-05 {dvdd} 1.9001e-05 0 2e-05 0 2.0001e-05 {dvdd} 2.1e-05 {dvdd} 2.1001e-05 0 2.3e-05 0 2.3001e-05 {dvdd})
-VD1 d1_src 0 PWL(0 0 1e-06 0 1e-05 0 1.0001e-05 {dvdd} 1.1e-05 {dvdd} 1.1001e-05 0 1.3e-05 0 1.3001e-05 {dvdd} 1.4e-05 {dvdd} 1.4001e-05 0 1.5e-05 0 1.5001e-05 {dvdd} 1.6e-05 {dvdd} 1.6001e-05 0 1.8e-05 0 1.8001e-05 {dvdd} 1.9e-05 {dvdd} 1.9001e-05 0 2e-05 0 2.0001e-05 {dvdd} 2.1e-05 {dvdd} 2.1001e-05 0 2.2e-05 0 2.2001e-05 {dvdd})
-VD2 d2_src 0 PWL(0 0 1e-06 0 1e-05 0 1.0001e-05 {dvdd} 1.1e-05 {dvdd} 1.1001e-05 0 1.3e-05 0 1.3001e-05 {dvdd} 1.4e-05 {dvdd} 1.4001e-05 0 1.5e-05 0 1.5001e-05 {dvdd} 1.6e-05 {dvdd} 1.6001e-05 0 1.8e-05 0 1.8001e-05 {dvdd} 1.9e-05 {dvdd} 1.9001e-05 0 2e-05 0 2.0001e-05 {dvdd} 2.1e-05 {dvdd} 2.1001e-05 0 2.2e-05 0 2.2001e-05 {dvdd})
-VD3 d3_src 0 PWL(0 0 1e-06 0 1e-05 0 1.0001e-05 {dvdd} 1.1e-05 {dvdd} 1.1001e-05 0 1.3e-05 0 1.3001e-05 {dvdd} 1.4e-05 {dvdd} 1.4001e-05 0 1.5e-05 0 1.5001e-05 {dvdd} 1.6e-05 {dvdd} 1.6001e-05 0 1.8e-05 0 1.8001e-05 {dvdd} 2.1e-05 {dvdd} 2.1001e-05 0 2.2e-05 0 2.2001e-05 {dvdd})
-VD4 d4_src 0 PWL(0 0 1e-06 0 1.1e-05 0 1.1001e-05 {dvdd} 1.4e-05 {dvdd} 1.4001e-05 0 1.5e-05 0 1.5001e-05 {dvdd} 1.6e-05 {dvdd} 1.6001e-05 0 1.8e-05 0 1.8001e-05 {dvdd} 1.9e-05 {dvdd} 1.9001e-05 0 2.1e-05 0 2.1001e-05 {dvdd})
-VD5 d5_src 0 PWL(0 0 1e-06 0 1.3e-05 0 1.3001e-05 {dvdd} 1.4e-05 {dvdd} 1.4001e-05 0 1.5e-05 0 1.5001e-05 {dvdd} 1.6e-05 {dvdd} 1.6001e-05 0 1.8e-05 0 1.8001e-05 {dvdd} 1.9e-05 {dvdd} 1.9001e-05 0 2e-05 0 2.0001e-05 {dvdd})
-VD6 d6_src 0 PWL(0 0 1e-06 0 1.4e-05 0 1.4001e-05 {dvdd} 1.6e-05 {dvdd} 1.6001e-05 0 1.9e-05 0 1.9001e-05 {dvdd})
-VD7 d7_src 0 PWL(0 0 1e-06 0 1.6e-05 0 1.6001e-05 {dvdd})
+* code schedule 0:0,8.5e-06:1,9.4e-06:15,1.03e-05:16,1.12e-05:17,1.21e-05:63,1.3e-05:64,1.39e-05:127,1.48e-05:128,1.57e-05:129,1.66e-05:191,1.75e-05:200,1.84e-05:239,1.93e-05:240,2.02e-05:254,2.11e-05:255 --ramp 1e-06, typed out by benches/code_pwl.py
+VD0 d0_src 0 PWL(0 0 1e-06 0 8.5e-06 0 8.501e-06 {dvdd} 1.03e-05 {dvdd} 1.0301e-05 0 1.12e-05 0 1.1201e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.57e-05 0 1.5701e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd} 1.93e-05 {dvdd} 1.9301e-05 0 2.11e-05 0 2.1101e-05 {dvdd})
+VD1 d1_src 0 PWL(0 0 1e-06 0 9.4e-06 0 9.401e-06 {dvdd} 1.03e-05 {dvdd} 1.0301e-05 0 1.21e-05 0 1.2101e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd} 1.93e-05 {dvdd} 1.9301e-05 0 2.02e-05 0 2.0201e-05 {dvdd})
+VD2 d2_src 0 PWL(0 0 1e-06 0 9.4e-06 0 9.401e-06 {dvdd} 1.03e-05 {dvdd} 1.0301e-05 0 1.21e-05 0 1.2101e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd} 1.93e-05 {dvdd} 1.9301e-05 0 2.02e-05 0 2.0201e-05 {dvdd})
+VD3 d3_src 0 PWL(0 0 1e-06 0 9.4e-06 0 9.401e-06 {dvdd} 1.03e-05 {dvdd} 1.0301e-05 0 1.21e-05 0 1.2101e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.93e-05 {dvdd} 1.9301e-05 0 2.02e-05 0 2.0201e-05 {dvdd})
+VD4 d4_src 0 PWL(0 0 1e-06 0 1.03e-05 0 1.0301e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.93e-05 0 1.9301e-05 {dvdd})
+VD5 d5_src 0 PWL(0 0 1e-06 0 1.21e-05 0 1.2101e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd})
+VD6 d6_src 0 PWL(0 0 1e-06 0 1.3e-05 0 1.3001e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.75e-05 0 1.7501e-05 {dvdd})
+VD7 d7_src 0 PWL(0 0 1e-06 0 1.48e-05 0 1.4801e-05 {dvdd})
 XRD0 d0_src d0 0 rppd w=0.5u l=2u b=0 m=1
 XRD1 d1_src d1 0 rppd w=0.5u l=2u b=0 m=1
 XRD2 d2_src d2 0 rppd w=0.5u l=2u b=0 m=1
@@ -44,19 +44,21 @@ XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd clk vout ready pulvid
 * 20 pF load
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 
-.save v(vout) v(ready)
+.save v(vout) v(ready) v(dvdd)
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-.tran 2n 2.4e-05 0 5n
-
-* ready after wake-up, and still ready at the end
-.meas tran ready_us when v(ready)={dvdd/2} rise=1
-.meas tran ready_end_v find v(ready) at=2.398e-05
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
+tran 2n 2.2e-05 0 5n
 wrdata function.txt v(vout)
+
+* ready after wake-up, and still ready at the end
+let half = vecmax(v(dvdd)) / 2
+meas tran ready_at when v(ready)=$&half rise=1
+meas tran ready_end_v find v(ready) at=2.198e-05
+let ready_us = ready_at * 1e6
+print ready_us ready_end_v
 .endc
 .end

@@ -41,7 +41,7 @@ XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd swen vout bgood_n pulvid
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 
 * more Newton iterations before gmin stepping; some mismatch samples need about 300
-.options itl1=500 srcsteps=100
+.options itl1=300 srcsteps=100
 
 .control
 * settled output at code 128 against VREFL + 128 LSB of the reference sources

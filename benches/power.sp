@@ -31,10 +31,10 @@ XRD5 d5_src d5 0 rppd w=0.5u l=2u b=0 m=1
 XRD6 d6_src d6 0 rppd w=0.5u l=2u b=0 m=1
 XRD7 d7_src d7 0 rppd w=0.5u l=2u b=0 m=1
 
-* power-down until 10 us with the clock stopped, then active
+* power-down until 5 us with the clock stopped, then active
 * The clock runs for 4 us from the release, enough for the wake-up, and stops low.
-VPD pd_src 0 PWL(0 0 1u {dvdd} 10u {dvdd} 10.001u 0)
-VCLK clk_src 0 PULSE(0 {dvdd} 10u 1n 1n 124n 250n 16)
+VPD pd_src 0 PWL(0 0 1u {dvdd} 5u {dvdd} 5.001u 0)
+VCLK clk_src 0 PULSE(0 {dvdd} 5u 1n 1n 124n 250n 16)
 XRPD pd_src pd 0 rppd w=0.5u l=2u b=0 m=1
 XRCLK clk_src clk 0 rppd w=0.5u l=2u b=0 m=1
 
@@ -43,24 +43,24 @@ XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd clk vout ready pulvid
 * 20 pF load
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 
-.save v(vout) v(ready) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) @n.xdut.xana.xbias.xmn5.nsg13_hv_nmos[ids]
+.save v(vout) v(ready) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) @n.xdut.xana.xdac.xbias.xmn5.nsg13_hv_nmos[ids]
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-.tran 5n 22u 0 5n
+.tran 5n 15u 0 5n
 
 .control
 run
 * AVDD plus the magnitudes of both reference currents, and the start-up branch
 let isum = -i(vavdd) + abs(i(vrefh)) + abs(i(vrefl))
 let idvdd = -i(vdvdd)
-meas tran ipd avg isum from=5u to=10u
-meas tran idvdd_pd avg idvdd from=5u to=10u
-meas tran iactive avg isum from=18u to=22u
-meas tran vout_active avg v(vout) from=18u to=22u
-meas tran ready_active avg v(ready) from=18u to=22u
-let istartup = abs(@n.xdut.xana.xbias.xmn5.nsg13_hv_nmos[ids])
-meas tran istartup_pd avg istartup from=5u to=10u
-meas tran istartup_active avg istartup from=18u to=22u
+meas tran ipd avg isum from=3.5u to=5u
+meas tran idvdd_pd avg idvdd from=3.5u to=5u
+meas tran iactive avg isum from=12u to=15u
+meas tran vout_active avg v(vout) from=12u to=15u
+meas tran ready_active avg v(ready) from=12u to=15u
+let istartup = abs(@n.xdut.xana.xdac.xbias.xmn5.nsg13_hv_nmos[ids])
+meas tran istartup_pd avg istartup from=3.5u to=5u
+meas tran istartup_active avg istartup from=12u to=15u
 let istartup_pd_na = istartup_pd * 1e9
 let istartup_na = istartup_active * 1e9
 let ipd_na = ipd * 1e9

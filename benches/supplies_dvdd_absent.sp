@@ -32,14 +32,13 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .save v(vout) v(avdd) v(xdut.xana.en_h) v(xdut.xana.swen_h) i(vavdd) i(vrefh) i(vrefl)
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-.tran 10n 16u 0 50n
-
-* power-down held, switch open, output at VSS
-.meas tran en_max_v max v(xdut.xana.en_h)
-.meas tran swen_max_v max v(xdut.xana.swen_h)
 
 .control
-run
+tran 10n 16u 0 50n
+
+* power-down held, switch open, output at VSS
+meas tran en_max_v max v(xdut.xana.en_h)
+meas tran swen_max_v max v(xdut.xana.swen_h)
 let vout_abs = abs(v(vout))
 let isum = -i(vavdd) + abs(i(vrefh)) + abs(i(vrefl))
 meas tran vout_abs_max max vout_abs
