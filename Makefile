@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all xschem core seq test unit signoff clean
+.PHONY: all xschem core seq test unit signoff rules clean
 all: xschem core seq
 
 # netlist each leaf schematic
@@ -50,6 +50,12 @@ signoff: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# measure LU.b and the wide-line spacing of a drawn layout
+rules:
+	@test -n "$(GDS)" -a -n "$(CELL)" || { echo "usage: make rules GDS=layout.gds CELL=topcell"; exit 1; }
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$$PYTHON_EXE scripts/rule_check.py $(GDS) $(CELL)
 
 clean:
 	rm -rf build
