@@ -1,39 +1,55 @@
 #!/usr/bin/env python3
-"""Code sweep for the DC benches"""
+"""Select lines of the tap matrix for a DC sweep of every code"""
 
 import argparse
 
-BITS = 8
+ROWS = 16
+COLUMNS = 16
+CODES = ROWS * COLUMNS
 
 
-def gray(index):
-    return index ^ (index >> 1)
+def selects(code):
+    """Row and column line of a code; odd rows run right to left."""
+    row, column = divmod(code, COLUMNS)
+    return row, column if row % 2 == 0 else COLUMNS - 1 - column
 
 
-def points(bit):
-    """Sweep and level pairs of one bit; code gray(n) is held at n and the one changing bit ramps up to n + 1."""
-    pairs = [(0, (gray(0) >> bit) & 1)]
-    for index in range(1, 1 << BITS):
-        before, after = (gray(index - 1) >> bit) & 1, (gray(index) >> bit) & 1
-        if before != after:
-            pairs.append((index - 1, before))
-            pairs.append((index, after))
-    pairs.append(((1 << BITS) - 1, (gray((1 << BITS) - 1) >> bit) & 1))
+def tables():
+    """Sweep and level pairs of every row and column line.
+
+    Code n is held at sweep value n. Neighbouring codes differ in one row or one column line, and the
+    new line rises over the first half of the step before the old one falls over the second, so TAP
+    never floats and moves by one LSB without a jump.
+    """
+    rows = {row: [(0, int(row == 0))] for row in range(ROWS)}
+    columns = {line: [(0, int(line == 0))] for line in range(COLUMNS)}
+    for code in range(1, CODES):
+        (old_row, old_line), (new_row, new_line) = selects(code - 1), selects(code)
+        group, old, new = (rows, old_row, new_row) if old_row != new_row else (columns, old_line, new_line)
+        group[new] += [(code - 1, 0), (code - 0.5, 1)]
+        group[old] += [(code - 0.5, 1), (code, 0)]
+    for group in (rows, columns):
+        for pairs in group.values():
+            pairs.append((CODES - 1, pairs[-1][1]))
+    return rows, columns
+
+
+def merged(pairs):
     return [pair for number, pair in enumerate(pairs) if number == 0 or pair[0] != pairs[number - 1][0]]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sweep", default="code", help="node whose voltage is the sweep variable")
-    parser.add_argument("--level", default="{vdd}", help="high level of a bit")
-    parser.add_argument("--prefix", default="d", help="bit source names, prefix + bit + _src")
+    parser.add_argument("--sweep", default="code", help="node whose voltage is the sweep value")
+    parser.add_argument("--level", default="{vdd}", help="high level of a select line")
     arguments = parser.parse_args()
-    print(f"* code sweep in Gray order, one bit ramped at a time, typed out by benches/code_sweep.py")
-    for bit in range(BITS):
-        table = ", ".join(f"{sweep}, {level}" for sweep, level in points(bit))
-        print(f"B{arguments.prefix.upper()}{bit} {arguments.prefix}{bit}_src 0 V = {arguments.level} * pwl(v({arguments.sweep}), {table})")
-    for bit in range(BITS):
-        print(f"B{arguments.prefix.upper()}B{bit} {arguments.prefix}b{bit}_src 0 V = {arguments.level} - v({arguments.prefix}{bit}_src)")
+    rows, columns = tables()
+    print("* select lines swept through every code, typed out by benches/code_sweep.py")
+    for name, group in (("row", rows), ("col", columns)):
+        for line, pairs in group.items():
+            points = ", ".join(f"{sweep:g}, {level}" for sweep, level in merged(pairs))
+            print(f"B{name.upper()}{line} {name}{line}_src 0 V = {arguments.level} * pwl(v({arguments.sweep}), {points})")
+            print(f"B{name.upper()}B{line} {name}b{line}_src 0 V = {arguments.level} - v({name}{line}_src)")
 
 
 if __name__ == "__main__":

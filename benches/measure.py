@@ -75,20 +75,11 @@ def linearity(codes, tap, out):
     return max(map(abs, dnl)), max(map(abs, inl))
 
 
-def through_transfer(taps, inputs, outputs):
-    """Outputs at the given inputs, by linear interpolation of a swept transfer."""
-    if len(inputs) != len(outputs) or len(inputs) < 2:
-        raise MeasureError("the transfer needs at least two points")
-    if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
-        raise MeasureError("the transfer's input does not rise")
-    result = []
-    for tap in taps:
-        if not inputs[0] <= tap <= inputs[-1]:
-            raise MeasureError(f"tap {tap:g} V lies outside the swept input ({inputs[0]:g} to {inputs[-1]:g} V)")
-        index = next(index for index in range(1, len(inputs)) if inputs[index] >= tap)
-        share = (tap - inputs[index - 1]) / (inputs[index] - inputs[index - 1])
-        result.append(outputs[index - 1] + share * (outputs[index] - outputs[index - 1]))
-    return result
+def plateau_codes(sweep, *columns):
+    """Codes read where the sweep sits on a whole number; the half steps between are transitions."""
+    picked = [index for index, value in enumerate(sweep) if abs(value - round(value)) < 1e-6]
+    codes = [float(round(sweep[index])) for index in picked]
+    return (codes, *([column[index] for index in picked] for column in columns))
 
 
 # transient figures
@@ -164,10 +155,9 @@ def worst_code_error(time, value, samples, low, high):
 # bench post-processing
 
 def post_linearity(folder):
-    taps = read_table(folder / "taps.txt", ["code", "vtap"])
-    transfer = read_table(folder / "transfer.txt", ["vtap", "vout"])
-    out = through_transfer(taps["vtap"], transfer["vtap"], transfer["vout"])
-    dnl, inl = linearity(taps["code"], taps["vtap"], out)
+    table = read_table(folder / "linearity.txt", ["v-sweep", "vtap", "vout"])
+    codes, tap, out = plateau_codes(table["v-sweep"], table["vtap"], table["vout"])
+    dnl, inl = linearity(codes, tap, out)
     print(f"dnl_lsb = {dnl:.6g}")
     print(f"inl_lsb = {inl:.6g}")
 

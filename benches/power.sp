@@ -43,7 +43,7 @@ XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd clk vout ready pulvid
 * 20 pF load
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 
-.save v(vout) v(ready) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) @n.xdut.xana.xdac.xbias.xmn5.nsg13_hv_nmos[ids]
+.save v(vout) v(ready) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) @n.xdut.xana.xdac.xpath.xbias.xmn5.nsg13_hv_nmos[ids]
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
 .tran 5n 15u 0 5n
@@ -58,7 +58,7 @@ meas tran idvdd_pd avg idvdd from=3.5u to=5u
 meas tran iactive avg isum from=12u to=15u
 meas tran vout_active avg v(vout) from=12u to=15u
 meas tran ready_active avg v(ready) from=12u to=15u
-let istartup = abs(@n.xdut.xana.xdac.xbias.xmn5.nsg13_hv_nmos[ids])
+let istartup = abs(@n.xdut.xana.xdac.xpath.xbias.xmn5.nsg13_hv_nmos[ids])
 meas tran istartup_pd avg istartup from=3.5u to=5u
 meas tran istartup_active avg istartup from=12u to=15u
 let istartup_pd_na = istartup_pd * 1e9

@@ -42,8 +42,8 @@ XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd swen vout bgood_n pulvid
 * 20 pF load
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 
-.save v(vout) v(xdut.xdac.vfb) v(xdut.xdac.tap) i(vavdd)
-.save @n.xdut.xdac.xbuf.xm1.nsg13_hv_pmos[ids] @n.xdut.xdac.xbuf.xm2.nsg13_hv_pmos[ids] @n.xdut.xdac.xbuf.xm14.nsg13_hv_nmos[ids]
+.save v(vout) v(xdut.xdac.xpath.vfb) v(xdut.xdac.xpath.tap) i(vavdd)
+.save @n.xdut.xdac.xpath.xbuf.xm1.nsg13_hv_pmos[ids] @n.xdut.xdac.xpath.xbuf.xm2.nsg13_hv_pmos[ids] @n.xdut.xdac.xpath.xbuf.xm14.nsg13_hv_nmos[ids]
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
 .tran 2n 13u 0 20n
@@ -56,9 +56,9 @@ wrdata settle.txt v(vout)
 
 * supply, bias, tail and output-stage currents before the step
 let iavdd = -i(vavdd)
-let ibias = abs(@n.xdut.xdac.xbuf.xm1.nsg13_hv_pmos[ids])
-let itail = abs(@n.xdut.xdac.xbuf.xm2.nsg13_hv_pmos[ids])
-let istage2 = abs(@n.xdut.xdac.xbuf.xm14.nsg13_hv_nmos[ids])
+let ibias = abs(@n.xdut.xdac.xpath.xbuf.xm1.nsg13_hv_pmos[ids])
+let itail = abs(@n.xdut.xdac.xpath.xbuf.xm2.nsg13_hv_pmos[ids])
+let istage2 = abs(@n.xdut.xdac.xpath.xbuf.xm14.nsg13_hv_nmos[ids])
 meas tran iavdd_avg avg iavdd from=4u to=5u
 meas tran ibias_avg avg ibias from=4u to=5u
 meas tran itail_avg avg itail from=4u to=5u

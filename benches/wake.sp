@@ -44,7 +44,7 @@ XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd clk vout ready pulvid
 * 20 pF load
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 
-.save v(vout) v(ready) v(dvdd) v(xdut.swen) v(xdut.bgood_n) v(xdut.xana.xdac.vfb) i(vavdd)
+.save v(vout) v(ready) v(dvdd) v(xdut.swen) v(xdut.bgood_n) v(xdut.xana.xdac.xpath.vfb) i(vavdd)
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
 .tran 2n 14u 0 5n
@@ -60,7 +60,7 @@ let half = vecmax(v(dvdd)) / 2
 meas tran bgood_at when v(xdut.bgood_n)=$&half fall=1
 meas tran swen_at when v(xdut.swen)=$&half rise=1
 meas tran ready_at when v(ready)=$&half rise=1
-meas tran vfb_at_swen find v(xdut.xana.xdac.vfb) when v(xdut.swen)=$&half rise=1
+meas tran vfb_at_swen find v(xdut.xana.xdac.xpath.vfb) when v(xdut.swen)=$&half rise=1
 let bgood_us = (bgood_at - 3e-6) * 1e6
 let swen_us = (swen_at - 3e-6) * 1e6
 let ready_us = (ready_at - 3e-6) * 1e6

@@ -1,6 +1,8 @@
 """Tests of the bench measurements"""
 
 import math
+import shutil
+import tempfile
 import subprocess
 import sys
 import unittest
@@ -65,30 +67,30 @@ class Linearity(unittest.TestCase):
             table("linearity_known.txt", ["code", "vfb"])
 
 
-class ThroughTransfer(unittest.TestCase):
-    def figures(self, taps_name, transfer_name):
-        taps = table(taps_name, ["code", "vtap"])
-        transfer = table(transfer_name, ["vtap", "vout"])
-        out = measure.through_transfer(taps["vtap"], transfer["vtap"], transfer["vout"])
-        return measure.linearity(taps["code"], taps["vtap"], out)
+class Sweep(unittest.TestCase):
+    def figures(self, name):
+        rows = table(name, ["v-sweep", "vtap", "vout"])
+        codes, tap, out = measure.plateau_codes(rows["v-sweep"], rows["vtap"], rows["vout"])
+        return measure.linearity(codes, tap, out)
 
-    def test_string_error_reaches_output(self):
-        dnl, inl = self.figures("taps_tap100_high.txt", "transfer_linear.txt")
+    def test_codes_read_on_whole_steps(self):
+        dnl, inl = self.figures("sweep_known.txt")
         self.assertAlmostEqual(dnl, 0.3, delta=0.002)
-        self.assertAlmostEqual(inl, 0.3, delta=0.002)
+        self.assertAlmostEqual(inl, 0.4, delta=0.002)
 
-    def test_buffer_bow_is_inl_only(self):
-        dnl, inl = self.figures("taps_ideal.txt", "transfer_bowed.txt")
-        self.assertAlmostEqual(dnl, 0.0, delta=0.002)
-        self.assertAlmostEqual(inl, 0.4, delta=0.005)
-
-    def test_falling_transfer_fails(self):
+    def test_missing_code_fails(self):
         with self.assertRaises(measure.MeasureError):
-            self.figures("taps_ideal.txt", "transfer_falling.txt")
+            self.figures("sweep_missing_code.txt")
 
-    def test_taps_outside_sweep_fail(self):
-        with self.assertRaises(measure.MeasureError):
-            self.figures("taps_above_sweep.txt", "transfer_linear.txt")
+    def test_bench_folder_reads_the_sweep(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(CASES / "sweep_known.txt", Path(folder) / "linearity.txt")
+            result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "linearity", "--folder", folder],
+                                    capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["dnl_lsb"]), 0.3, delta=0.002)
+        self.assertAlmostEqual(float(figures["inl_lsb"]), 0.4, delta=0.002)
 
 
 class Transients(unittest.TestCase):

@@ -36,21 +36,15 @@ def main():
     falling = [(code, HIGH - code * LSB, HIGH - code * LSB) for code in range(256)]
     write("linearity_falling.txt", ["code", "vtap", "vout"], falling)
 
-    # buffer transfers: a plain gain of 0.99, and one bowed by 0.4 of its own LSB
-    inputs = [0.29 + 0.002 * step for step in range(506)]
-    write("transfer_linear.txt", ["vtap", "vout"], [(vin, 0.302 + 0.99 * (vin - LOW)) for vin in inputs])
-    ends = (LOW, LOW + 255 * LSB)
-
-    def bow(vin):
-        place = (vin - ends[0]) / (ends[1] - ends[0])
-        return 0.4 * 0.99 * LSB * 4 * place * (1 - place)
-
-    write("transfer_bowed.txt", ["vtap", "vout"], [(vin, 0.302 + 0.99 * (vin - LOW) + bow(vin)) for vin in inputs])
-    write("transfer_falling.txt", ["vtap", "vout"], [(vin, 0.302 + 0.99 * (vin - LOW)) for vin in inputs[::-1]])
-    ideal = [(code, LOW + code * LSB) for code in range(256)]
-    write("taps_ideal.txt", ["code", "vtap"], ideal)
-    write("taps_tap100_high.txt", ["code", "vtap"], [(code, tap + (0.3 * LSB if code == 100 else 0)) for code, tap in ideal])
-    write("taps_above_sweep.txt", ["code", "vtap"], [(code, tap + 0.5) for code, tap in ideal])
+    # a DC sweep as the linearity bench writes it: codes at whole sweep values, transitions between
+    # them far off the line, so that a sweep read at the half steps gives a wrong answer
+    sweep = []
+    for code, tap, out in rows:
+        sweep.append((code, tap, out))
+        if code < 255:
+            sweep.append((code + 0.5, tap + 20 * LSB, out - 20 * LSB))
+    write("sweep_known.txt", ["v-sweep", "vtap", "vout"], sweep)
+    write("sweep_missing_code.txt", ["v-sweep", "vtap", "vout"], [row for row in sweep if row[0] != 77])
 
     # settling: 1 V exponential steps with a 100 ns time constant, up at 1 us, down at 5 us
     tau, rows = 100e-9, []
