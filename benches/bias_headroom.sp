@@ -3,7 +3,9 @@ bias headroom trip on a slow supply ramp
 * supply up in 1 ms and down in 1 ms
 VAVDD avdd 0 PWL(0 0 10u 0 1010u {vdd} 1100u {vdd} 2100u 0)
 VIDD avdd avdd_dut 0
-VREFH vrefh 0 1.3
+VREFH refh_src 0 1.3
+XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
+XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
 
 * enable follows the supply
 VEN en_src 0 PWL(0 0 10u 0 1010u {vdd} 1100u {vdd} 2100u 0)

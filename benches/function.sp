@@ -6,11 +6,13 @@ pulvid function at 16 codes
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 PWL(0 0 1u {dvdd})
 
-* references through their source impedance, about 54 ohm
+* references through their source impedance, about 54 ohm, and 5 pF at each pin
 VREFH refh_src 0 PWL(0 0 1u 1.3)
 XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
+XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
 VREFL refl_src 0 PWL(0 0 1u 0.3)
 XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
+XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
 * codes through 1.2 kohm drivers
 * code schedule 0:0,8.5e-06:1,9.4e-06:15,1.03e-05:16,1.12e-05:17,1.21e-05:63,1.3e-05:64,1.39e-05:127,1.48e-05:128,1.57e-05:129,1.66e-05:191,1.75e-05:200,1.84e-05:239,1.93e-05:240,2.02e-05:254,2.11e-05:255 --ramp 1e-06, typed out by benches/code_pwl.py

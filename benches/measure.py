@@ -139,6 +139,29 @@ def slew_rate(time, value, start, stop):
     return 0.6 * step / (high - low)
 
 
+def excursion(time, value, start, stop):
+    """How far the waveform passes its final level in the direction of the step, V; 0 where it never does."""
+    points = window(time, value, start, stop)
+    first, final = points[0][1], points[-1][1]
+    if final == first:
+        raise MeasureError("no step in the window")
+    direction = 1 if final > first else -1
+    return max(0.0, max(direction * (level - final) for _, level in points))
+
+
+def step_charge(time, current, start, stop, before):
+    """Charge and signed peak of a current step against its mean over the time `before` ahead of it."""
+    ahead = window(time, current, start - before, start)
+    span = ahead[-1][0] - ahead[0][0]
+    if span <= 0:
+        raise MeasureError("no time ahead of the step for the baseline")
+    baseline = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(ahead, ahead[1:])) / span
+    points = [(moment, level - baseline) for moment, level in window(time, current, start, stop)]
+    charge = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
+    peak = max((level for _, level in points), key=abs)
+    return charge, peak
+
+
 def worst_code_error(time, value, samples, low, high):
     """Largest |error| in LSB at (instant, code) samples against low + code (high - low) / 256."""
     if not samples:
@@ -170,8 +193,15 @@ def reached(time, value, start, stop, target, lsb, tolerance):
     return settle_time(time, value, start, stop, 0.5 * lsb)
 
 
+def print_pins(table, start, stop, edge):
+    for pin in ("refh", "refl"):
+        charge, peak = step_charge(table["time"], table[f"i{pin}"], start, stop, 0.5e-6)
+        print(f"{pin}_charge_{edge}_pc = {charge * 1e12:.6g}")
+        print(f"{pin}_peak_{edge}_ma = {peak * 1e3:.6g}")
+
+
 def post_settle(folder, rise, fall, stop, low, high):
-    table = read_waveform(folder / "settle.txt", ["vout"])
+    table = read_waveform(folder / "settle.txt", ["vout", "irefh", "irefl"])
     time, vout = table["time"], table["vout"]
     lsb = (high - low) / CODES
     # A stuck output would settle at once, so each edge must end near its code.
@@ -182,15 +212,20 @@ def post_settle(folder, rise, fall, stop, low, high):
     print(f"settle_us = {max(rising, falling) * 1e6:.6g}")
     print(f"slew_rise_vus = {slew_rate(time, vout, rise, fall) * 1e-6:.6g}")
     print(f"slew_fall_vus = {-slew_rate(time, vout, fall, stop) * 1e-6:.6g}")
+    print(f"overshoot_rise_mv = {excursion(time, vout, rise, fall) * 1e3:.6g}")
+    print(f"undershoot_fall_mv = {excursion(time, vout, fall, stop) * 1e3:.6g}")
+    print_pins(table, rise, fall, "rise")
+    print_pins(table, fall, stop, "fall")
 
 
 def post_wake(folder, start, stop, code, low, high):
-    table = read_waveform(folder / "wake.txt", ["vout"])
+    table = read_waveform(folder / "wake.txt", ["vout", "irefh", "irefl"])
     lsb = (high - low) / CODES
     final = value_at(table["time"], table["vout"], stop)
     wake = reached(table["time"], table["vout"], start, stop, low + code * lsb, lsb, 4)
     print(f"wake_final_error_lsb = {(final - low - code * lsb) / lsb:.6g}")
     print(f"wake_us = {wake * 1e6:.6g}")
+    print_pins(table, start, stop, "wake")
 
 
 def post_function(folder, schedule, low, high):

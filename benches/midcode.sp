@@ -50,8 +50,8 @@ XDUT avdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 
 * 20 pF load
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 
-* more Newton iterations before gmin stepping
-.options itl1=500 srcsteps=100 reltol=1e-6
+* more Newton iterations before gmin stepping, and a tolerance that holds the error to a few uV
+.options klu itl1=500 srcsteps=100 reltol=1e-6
 
 .control
 * settled output at code 128 against VREFL + 128 LSB of the reference sources

@@ -36,10 +36,10 @@ meas tran swen_t trig v(pd) val=$&dhalf fall=1 targ v(swen) val=$&dhalf rise=1
 meas tran ready_t trig v(pd) val=$&dhalf fall=1 targ v(ready) val=$&dhalf rise=1
 let swen_us = 1e6 * swen_t
 let swen_cycles = swen_t / 250e-9
-let ready_skew_ns = 1e9 * abs(ready_t - swen_t)
+let ready_cycles = (ready_t - swen_t) / 250e-9
 echo "swen_us = $&swen_us"
 echo "swen_cycles = $&swen_cycles"
-echo "ready_skew_ns = $&ready_skew_ns"
+echo "ready_cycles = $&ready_cycles"
 
 * BGOOD_N rising drops the switch at once
 meas tran drop_t trig v(bgood_n) val=$&dhalf rise=1 targ v(swen) val=$&dhalf fall=1

@@ -6,11 +6,15 @@ pulvid full-scale settling
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
 
-* references through their source impedance, about 54 ohm
+* references through their source impedance, about 54 ohm, and 5 pF at each pin, with the pin currents
 VREFH refh_src 0 1.3
-XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
+XRREFH refh_src refh_pin 0 rppd w=10u l=1.8u b=0 m=1
+XCREFH refh_pin 0 cap_cmim w=57.7u l=57.7u m=1
+VIREFH refh_pin vrefh 0
 VREFL refl_src 0 0.3
-XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
+XRREFL refl_src refl_pin 0 rppd w=10u l=1.8u b=0 m=1
+XCREFL refl_pin 0 cap_cmim w=57.7u l=57.7u m=1
+VIREFL refl_pin vrefl 0
 
 * code steps, 1 ns edges through 1.2 kohm drivers
 * code schedule 0:0,5e-6:255,9e-6:0, typed out by benches/code_pwl.py
@@ -42,7 +46,7 @@ XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd swen vout bgood_n pulvid
 * 20 pF load
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 
-.save v(vout) v(xdut.xdac.xpath.vfb) v(xdut.xdac.xpath.tap) i(vavdd)
+.save v(vout) v(xdut.xdac.xpath.vfb) v(xdut.xdac.xpath.tap) i(vavdd) i(virefh) i(virefl)
 .save @n.xdut.xdac.xpath.xbuf.xm1.nsg13_hv_pmos[ids] @n.xdut.xdac.xpath.xbuf.xm2.nsg13_hv_pmos[ids] @n.xdut.xdac.xpath.xbuf.xm14.nsg13_hv_nmos[ids]
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
@@ -52,7 +56,9 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settle.txt v(vout)
+let irefh = i(virefh)
+let irefl = i(virefl)
+wrdata settle.txt v(vout) irefh irefl
 
 * supply, bias, tail and output-stage currents before the step
 let iavdd = -i(vavdd)

@@ -3,9 +3,10 @@ pulvid buffer loop stability
 * supplies
 VAVDD avdd 0 {vdd}
 
-* reference through its source impedance, about 54 ohm
+* reference through its source impedance, about 54 ohm, and 5 pF at the pin
 VREFH refh_src 0 1.3
 XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
+XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
 
 * bias block feeding the buffer, BGOOD into its down-shifter
 XBIAS vrefh ibias bgood en enb avdd 0 pulvid_bias

@@ -1,7 +1,9 @@
 bias start-up after supply ramps and power-down
 
 * reference pin
-VREFH vrefh 0 1.3
+VREFH refh_src 0 1.3
+XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
+XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
 
 * AVDD ramp in 10 us with EN high
 VAA avdd_a 0 PWL(0 0 1u 0 11u {vdd})

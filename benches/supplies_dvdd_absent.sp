@@ -6,11 +6,13 @@ pulvid AVDD ramp with DVDD absent
 VAVDD avdd 0 PWL(0 0 10u {vdd})
 VDVDD dvdd 0 0
 
-* references through their source impedance, about 54 ohm
+* references through their source impedance, about 54 ohm, and 5 pF at each pin
 VREFH refh_src 0 1.3
 XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
+XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
 VREFL refl_src 0 0.3
 XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
+XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
 * unpowered logic drives every input low through 1.2 kohm
 XRD0 0 d0 0 rppd w=0.5u l=2u b=0 m=1

@@ -8,11 +8,15 @@ pulvid wake-up
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 PWL(0 0 1u {dvdd})
 
-* references through their source impedance, about 54 ohm
+* references through their source impedance, about 54 ohm, and 5 pF at each pin, with the pin currents
 VREFH refh_src 0 PWL(0 0 1u 1.3)
-XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
+XRREFH refh_src refh_pin 0 rppd w=10u l=1.8u b=0 m=1
+XCREFH refh_pin 0 cap_cmim w=57.7u l=57.7u m=1
+VIREFH refh_pin vrefh 0
 VREFL refl_src 0 PWL(0 0 1u 0.3)
-XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
+XRREFL refl_src refl_pin 0 rppd w=10u l=1.8u b=0 m=1
+XCREFL refl_pin 0 cap_cmim w=57.7u l=57.7u m=1
+VIREFL refl_pin vrefl 0
 
 * code 200 through 1.2 kohm drivers
 * code schedule 0:200 --ramp 1e-06, typed out by benches/code_pwl.py

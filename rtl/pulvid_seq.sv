@@ -10,8 +10,9 @@ module pulvid_seq (
 
     logic       reset_n;
     logic [1:0] sync;
-    logic [2:0] count;
-    logic       enable;
+    logic [3:0] count;
+    logic       switch_on;
+    logic       settled;
 
     // hold in reset while powered down or the bias is not good
     assign reset_n = ~(PD | BGOOD_N);
@@ -24,18 +25,20 @@ module pulvid_seq (
             sync <= {sync[0], 1'b1};
     end
 
-    // count eight cycles, then close the switch
-    always_ff @(posedge CLK or negedge sync[1]) begin
-        if (!sync[1]) begin
-            count  <= 3'd0;
-            enable <= 1'b0;
-        end else if (!enable) begin
-            count  <= count + 3'd1;
-            enable <= (count == 3'd7);
+    // close the switch after eight cycles, report ready four cycles later
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            count     <= 4'd0;
+            switch_on <= 1'b0;
+            settled   <= 1'b0;
+        end else if (sync[1] && !settled) begin
+            count     <= count + 4'd1;
+            switch_on <= switch_on | (count == 4'd7);
+            settled   <= (count == 4'd11);
         end
     end
 
-    assign SWEN  = enable;
-    assign READY = enable;
+    assign SWEN  = switch_on;
+    assign READY = settled;
 
 endmodule

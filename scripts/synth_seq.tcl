@@ -16,10 +16,6 @@ abc -liberty $liberty
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 
-# READY and SWEN share a net, and a SPICE subcircuit cannot short two ports, so one gets a buffer.
-insbuf -buf sg13g2_buf_1 A X
-opt_clean -purge
-
 # short names and a cell report
 yosys rename -enumerate -pattern u% t:*
 yosys rename -enumerate -pattern n% w:*

@@ -137,6 +137,49 @@ class Transients(unittest.TestCase):
             measure.read_waveform(CASES / "settle_time_backwards.txt", ["vout"])
 
 
+class Excursions(unittest.TestCase):
+    def test_overshoot_of_a_ringing_rise(self):
+        time = [step * 1e-9 for step in range(1001)]
+        level = [0.3 + (1.0 + 0.02 * math.exp(-(t - 100e-9) / 50e-9) if t >= 100e-9 else 0) for t in time]
+        self.assertAlmostEqual(measure.excursion(time, level, 0, 1e-6), 0.02, delta=1e-4)
+
+    def test_undershoot_of_a_fall_has_the_same_sign(self):
+        time = [step * 1e-9 for step in range(1001)]
+        level = [1.3 - (1.0 + 0.03 * math.exp(-(t - 100e-9) / 50e-9) if t >= 100e-9 else 0) for t in time]
+        self.assertAlmostEqual(measure.excursion(time, level, 0, 1e-6), 0.03, delta=1e-4)
+
+    def test_clean_edge_has_none(self):
+        rows = measure.read_waveform(CASES / "settle_exponential.txt", ["vout"])
+        self.assertEqual(measure.excursion(rows["time"], rows["vout"], 1e-6, 5e-6), 0.0)
+
+
+class PinCharge(unittest.TestCase):
+    def setUp(self):
+        rows = measure.read_waveform(CASES / "pin_pulses.txt", ["irefh"])
+        self.time, self.current = rows["time"], rows["irefh"]
+
+    def test_known_charge_and_peak(self):
+        charge, peak = measure.step_charge(self.time, self.current, 1e-6, 2e-6, 0.5e-6)
+        self.assertAlmostEqual(charge, 1e-12, delta=0.01e-12)
+        self.assertAlmostEqual(peak, 0.2e-3, delta=1e-6)
+
+    def test_negative_pulse_keeps_its_sign(self):
+        charge, peak = measure.step_charge(self.time, self.current, 3e-6, 4e-6, 0.5e-6)
+        self.assertAlmostEqual(charge, -1.5e-12, delta=0.015e-12)
+        self.assertAlmostEqual(peak, -0.3e-3, delta=1e-6)
+
+    def test_larger_peak_taken_in_both_orders(self):
+        # the larger pulse comes second, then, with the record reversed, first
+        forward = measure.step_charge(self.time, self.current, 0.9e-6, 3.9e-6, 0.5e-6)[1]
+        backward = measure.step_charge(self.time, self.current[::-1], 0.9e-6, 3.9e-6, 0.5e-6)[1]
+        self.assertAlmostEqual(forward, -0.3e-3, delta=1e-6)
+        self.assertAlmostEqual(backward, -0.3e-3, delta=1e-6)
+
+    def test_no_time_ahead_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.step_charge(self.time, self.current, 0, 1e-6, 0.5e-6)
+
+
 class CodeErrors(unittest.TestCase):
     def test_worst_of_two_codes_in_both_orders(self):
         rows = measure.read_waveform(CASES / "function_two_codes.txt", ["vout"])

@@ -68,6 +68,19 @@ def main():
         rows.append((time, 0.3 + up - down))
     write("settle_ramps.txt", ["time", "vout"], rows)
 
+    # reference pin current: 7 uA steady, +0.2 mA triangle of 10 ns from 1 us (1 pC),
+    # -0.3 mA triangle of 10 ns from 3 us (-1.5 pC)
+    rows = []
+    for step in range(4001):
+        time = step * 1e-9
+        current = 7e-6
+        if 1e-6 <= time <= 1.01e-6:
+            current += 0.2e-3 * (1 - abs(time - 1.005e-6) / 5e-9)
+        if 3e-6 <= time <= 3.01e-6:
+            current -= 0.3e-3 * (1 - abs(time - 3.005e-6) / 5e-9)
+        rows.append((time, current))
+    write("pin_pulses.txt", ["time", "irefh"], rows)
+
     # function samples: code 64 reads 0.3 LSB high, code 192 reads 0.7 LSB low
     rows = []
     for step in range(201):
