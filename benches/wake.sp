@@ -2,8 +2,6 @@ pulvid wake-up
 
 .include ../spice/pulvid.spice
 
-.param clk_delay=2.5u
-
 * supplies and references, ramped up in 1 us so that the run starts from rest
 VAVDD avdd 0 PWL(0 0 1u {vdd})
 VDVDD dvdd 0 PWL(0 0 1u {dvdd})
@@ -37,9 +35,11 @@ XRD5 d5_src d5 0 rppd w=0.5u l=2u b=0 m=1
 XRD6 d6_src d6 0 rppd w=0.5u l=2u b=0 m=1
 XRD7 d7_src d7 0 rppd w=0.5u l=2u b=0 m=1
 
-* power-down released at 3 us, 4 MHz clock from {clk_delay} for 28 cycles
-VPD pd_src 0 PWL(0 0 1u {dvdd} 3u {dvdd} 3.001u 0)
-VCLK clk_src 0 PULSE(0 {dvdd} {clk_delay} 1n 1n 124n 250n 28)
+* power-down held for 10 us after the supplies are up, then released at 11 us
+* The 4 MHz clock runs from 1 us to the end; its phase against the release is a parameter.
+.param clk_phase=0
+VPD pd_src 0 PWL(0 0 1u {dvdd} 11u {dvdd} 11.001u 0)
+VCLK clk_src 0 PULSE(0 {dvdd} {1u + clk_phase} 1n 1n 124n 250n)
 XRPD pd_src pd 0 rppd w=0.5u l=2u b=0 m=1
 XRCLK clk_src clk 0 rppd w=0.5u l=2u b=0 m=1
 
@@ -48,26 +48,30 @@ XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd clk vout ready pulvid
 * 20 pF load
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 
-.save v(vout) v(ready) v(dvdd) v(xdut.swen) v(xdut.bgood_n) v(xdut.xana.xdac.xpath.vfb) i(vavdd)
+.save v(vout) v(ready) v(dvdd) v(xdut.swen) v(xdut.bgood_n) v(xdut.xana.xdac.xpath.vfb) i(vavdd) i(virefh) i(virefl)
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-.tran 2n 14u 0 5n
+.tran 2n 18u 0 5n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wake.txt v(vout)
+let irefh = i(virefh)
+let irefl = i(virefl)
+wrdata wake.txt v(vout) irefh irefl
 
-* sequence, timed from the release of PD at 3 us
+* sequence, timed from the release of PD at 11 us
 let half = vecmax(v(dvdd)) / 2
-meas tran bgood_at when v(xdut.bgood_n)=$&half fall=1
-meas tran swen_at when v(xdut.swen)=$&half rise=1
-meas tran ready_at when v(ready)=$&half rise=1
-meas tran vfb_at_swen find v(xdut.xana.xdac.xpath.vfb) when v(xdut.swen)=$&half rise=1
-let bgood_us = (bgood_at - 3e-6) * 1e6
-let swen_us = (swen_at - 3e-6) * 1e6
-let ready_us = (ready_at - 3e-6) * 1e6
-print bgood_us swen_us ready_us vfb_at_swen
+meas tran bgood_at when v(xdut.bgood_n)=$&half fall=1 from=11u
+meas tran swen_at when v(xdut.swen)=$&half rise=1 from=11u
+meas tran ready_at when v(ready)=$&half rise=1 from=11u
+meas tran vfb_at_swen find v(xdut.xana.xdac.xpath.vfb) when v(xdut.swen)=$&half rise=1 from=11u
+meas tran vout_at_ready find v(vout) when v(ready)=$&half rise=1 from=11u
+let bgood_us = (bgood_at - 11e-6) * 1e6
+let swen_us = (swen_at - 11e-6) * 1e6
+let ready_us = (ready_at - 11e-6) * 1e6
+let ready_error_lsb = (vout_at_ready - 0.3 - 200 / 256) * 256
+print bgood_us swen_us ready_us vfb_at_swen ready_error_lsb
 .endc
 .end
