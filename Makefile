@@ -5,8 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all xschem core seq test unit signoff rules clean
-all: xschem core seq
+.PHONY: all xschem core seq layout picture test unit signoff rules clean
+all: xschem core seq layout
 
 # netlist each leaf schematic
 # xschem exits 1 with no netlist when HOME has no .xschem, so it gets a HOME of its own.
@@ -23,6 +23,22 @@ build/core/pulvid_core.spice: spice/gen_pulvid_core.py spice/pulvid_core.spice
 	@mkdir -p build/core
 	$(PYTHON) spice/gen_pulvid_core.py $@
 	@cmp -s $@ spice/pulvid_core.spice || { echo "spice/pulvid_core.spice differs from its writer's output"; exit 1; }
+
+# draw the core in Magic, add EXTBlock over its resistors and picture it
+# Magic waits at its prompt after a failed script, so it reads no terminal and the GDS must be new.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/pulvid_core.gds
+build/layout/pulvid_core.gds: layout/pulvid_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f build/layout/pulvid_core_magic.gds build/layout/pulvid_core_units.txt $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pulvid_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/pulvid_core_magic.gds || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$$PYTHON_EXE layout/extblock.py build/layout/pulvid_core_magic.gds $@
+
+# picture of the core for the documents
+picture: build/layout/pulvid_core.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=build/layout/pulvid_core.gds -rd png=doc/pulvid_core.png
 
 # synthesise the sequencer onto kit cells and check its SPICE port order
 seq: build/seq/pulvid_seq.spice

@@ -7,11 +7,6 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# estimated wire loads, fF
-COLUMN_LINE_FF = 18
-ROW_LINE_FF = 12
-TAP_FF = 25
-
 
 def names(prefix):
     return " ".join(f"{prefix}{index}" for index in range(ROWS))
@@ -54,13 +49,6 @@ def netlist():
     for line in range(COLUMNS):
         lines.append(f"XTC{line} c{line} TAP COL{line} COLB{line} AVDD VSS pulvid_tg")
 
-    lines += ["", "* wire loads"]
-    for line in range(COLUMNS):
-        lines.append(f"XCC{line} c{line} VSS cparasitic c={COLUMN_LINE_FF}f")
-    for row in range(ROWS):
-        lines.append(f"XCR{row} ROW{row} VSS cparasitic c={ROW_LINE_FF}f")
-        lines.append(f"XCRB{row} ROWB{row} VSS cparasitic c={ROW_LINE_FF}f")
-    lines.append(f"XCT TAP VSS cparasitic c={TAP_FF}f")
     lines += [".ends pulvid_core", ""]
     return "\n".join(lines)
 
