@@ -12,7 +12,7 @@ EXTBLOCK = (111, 0)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Copy each rppd cell's pSD onto EXTBlock, which Magic does not write")
+    parser = argparse.ArgumentParser(description="Copy the pSD of each rppd body onto EXTBlock, which Magic does not write")
     parser.add_argument("source", help="GDS from Magic")
     parser.add_argument("target", help="GDS to write")
     arguments = parser.parse_args()
@@ -24,14 +24,15 @@ def main():
         sys.exit(f"error: {arguments.source}: {error}")
     polyres, psd, extblock = (layout.layer(*pair) for pair in (POLYRES, PSD, EXTBLOCK))
 
-    # cover every resistor cell's pSD
+    # cover the pSD that meets each resistor body, and no other
     resistors = [cell for cell in layout.each_cell() if not cell.shapes(polyres).is_empty()]
     if not resistors:
         sys.exit(f"error: {arguments.source}: no cell holds a poly resistor")
     for cell in resistors:
-        if cell.shapes(psd).is_empty():
+        cover = db.Region(cell.shapes(psd)).merged().interacting(db.Region(cell.shapes(polyres)))
+        if cover.is_empty():
             sys.exit(f"error: {arguments.source}: resistor cell {cell.name} has no pSD")
-        cell.shapes(extblock).insert(db.Region(cell.shapes(psd)).merged())
+        cell.shapes(extblock).insert(cover)
         print(f"extblock: {cell.name}")
 
     layout.write(arguments.target)
