@@ -159,7 +159,7 @@ proc well_tie {y0} {
     rect metal1 [lindex $left_avdd 0] [expr {$y0 + $ntap_y - 0.1}] [lindex $right_avdd 1] [expr {$y0 + $ntap_y + 0.5}]
 }
 
-# a dummy unit in column p, both ends tied to the VSS rail of the slot above
+# a dummy unit in column p, both ends tied to the VSS rail of the slot above, so LVS drops it as shorted
 proc dummy {p y0} {
     global unit_def unit_y slot tie_y
     set x0 [expr {6.0 * $p}]
