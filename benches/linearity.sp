@@ -17,135 +17,135 @@ XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 * The decoder's own 256 patterns are checked by the decode bench, and a DC sweep through it
 * needs gmin stepping at many codes.
 VCODE code 0 0
-* select lines swept through every code, typed out by benches/code_sweep.py
-BROW0 row0_src 0 V = {vdd} * pwl(v(code), 0, 1, 15.5, 1, 16, 0, 255, 0)
-BROWB0 rowb0_src 0 V = {vdd} - v(row0_src)
-BROW1 row1_src 0 V = {vdd} * pwl(v(code), 0, 0, 15, 0, 15.5, 1, 31.5, 1, 32, 0, 255, 0)
-BROWB1 rowb1_src 0 V = {vdd} - v(row1_src)
-BROW2 row2_src 0 V = {vdd} * pwl(v(code), 0, 0, 31, 0, 31.5, 1, 47.5, 1, 48, 0, 255, 0)
-BROWB2 rowb2_src 0 V = {vdd} - v(row2_src)
-BROW3 row3_src 0 V = {vdd} * pwl(v(code), 0, 0, 47, 0, 47.5, 1, 63.5, 1, 64, 0, 255, 0)
-BROWB3 rowb3_src 0 V = {vdd} - v(row3_src)
-BROW4 row4_src 0 V = {vdd} * pwl(v(code), 0, 0, 63, 0, 63.5, 1, 79.5, 1, 80, 0, 255, 0)
-BROWB4 rowb4_src 0 V = {vdd} - v(row4_src)
-BROW5 row5_src 0 V = {vdd} * pwl(v(code), 0, 0, 79, 0, 79.5, 1, 95.5, 1, 96, 0, 255, 0)
-BROWB5 rowb5_src 0 V = {vdd} - v(row5_src)
-BROW6 row6_src 0 V = {vdd} * pwl(v(code), 0, 0, 95, 0, 95.5, 1, 111.5, 1, 112, 0, 255, 0)
-BROWB6 rowb6_src 0 V = {vdd} - v(row6_src)
-BROW7 row7_src 0 V = {vdd} * pwl(v(code), 0, 0, 111, 0, 111.5, 1, 127.5, 1, 128, 0, 255, 0)
-BROWB7 rowb7_src 0 V = {vdd} - v(row7_src)
-BROW8 row8_src 0 V = {vdd} * pwl(v(code), 0, 0, 127, 0, 127.5, 1, 143.5, 1, 144, 0, 255, 0)
-BROWB8 rowb8_src 0 V = {vdd} - v(row8_src)
-BROW9 row9_src 0 V = {vdd} * pwl(v(code), 0, 0, 143, 0, 143.5, 1, 159.5, 1, 160, 0, 255, 0)
-BROWB9 rowb9_src 0 V = {vdd} - v(row9_src)
-BROW10 row10_src 0 V = {vdd} * pwl(v(code), 0, 0, 159, 0, 159.5, 1, 175.5, 1, 176, 0, 255, 0)
-BROWB10 rowb10_src 0 V = {vdd} - v(row10_src)
-BROW11 row11_src 0 V = {vdd} * pwl(v(code), 0, 0, 175, 0, 175.5, 1, 191.5, 1, 192, 0, 255, 0)
-BROWB11 rowb11_src 0 V = {vdd} - v(row11_src)
-BROW12 row12_src 0 V = {vdd} * pwl(v(code), 0, 0, 191, 0, 191.5, 1, 207.5, 1, 208, 0, 255, 0)
-BROWB12 rowb12_src 0 V = {vdd} - v(row12_src)
-BROW13 row13_src 0 V = {vdd} * pwl(v(code), 0, 0, 207, 0, 207.5, 1, 223.5, 1, 224, 0, 255, 0)
-BROWB13 rowb13_src 0 V = {vdd} - v(row13_src)
-BROW14 row14_src 0 V = {vdd} * pwl(v(code), 0, 0, 223, 0, 223.5, 1, 239.5, 1, 240, 0, 255, 0)
-BROWB14 rowb14_src 0 V = {vdd} - v(row14_src)
-BROW15 row15_src 0 V = {vdd} * pwl(v(code), 0, 0, 239, 0, 239.5, 1, 255, 1)
-BROWB15 rowb15_src 0 V = {vdd} - v(row15_src)
-BCOL0 col0_src 0 V = {vdd} * pwl(v(code), 0, 1, 0.5, 1, 1, 0, 30, 0, 30.5, 1, 32.5, 1, 33, 0, 62, 0, 62.5, 1, 64.5, 1, 65, 0, 94, 0, 94.5, 1, 96.5, 1, 97, 0, 126, 0, 126.5, 1, 128.5, 1, 129, 0, 158, 0, 158.5, 1, 160.5, 1, 161, 0, 190, 0, 190.5, 1, 192.5, 1, 193, 0, 222, 0, 222.5, 1, 224.5, 1, 225, 0, 254, 0, 254.5, 1, 255, 1)
-BCOLB0 colb0_src 0 V = {vdd} - v(col0_src)
-BCOL1 col1_src 0 V = {vdd} * pwl(v(code), 0, 0, 0.5, 1, 1.5, 1, 2, 0, 29, 0, 29.5, 1, 30.5, 1, 31, 0, 32, 0, 32.5, 1, 33.5, 1, 34, 0, 61, 0, 61.5, 1, 62.5, 1, 63, 0, 64, 0, 64.5, 1, 65.5, 1, 66, 0, 93, 0, 93.5, 1, 94.5, 1, 95, 0, 96, 0, 96.5, 1, 97.5, 1, 98, 0, 125, 0, 125.5, 1, 126.5, 1, 127, 0, 128, 0, 128.5, 1, 129.5, 1, 130, 0, 157, 0, 157.5, 1, 158.5, 1, 159, 0, 160, 0, 160.5, 1, 161.5, 1, 162, 0, 189, 0, 189.5, 1, 190.5, 1, 191, 0, 192, 0, 192.5, 1, 193.5, 1, 194, 0, 221, 0, 221.5, 1, 222.5, 1, 223, 0, 224, 0, 224.5, 1, 225.5, 1, 226, 0, 253, 0, 253.5, 1, 254.5, 1, 255, 0)
-BCOLB1 colb1_src 0 V = {vdd} - v(col1_src)
-BCOL2 col2_src 0 V = {vdd} * pwl(v(code), 0, 0, 1, 0, 1.5, 1, 2.5, 1, 3, 0, 28, 0, 28.5, 1, 29.5, 1, 30, 0, 33, 0, 33.5, 1, 34.5, 1, 35, 0, 60, 0, 60.5, 1, 61.5, 1, 62, 0, 65, 0, 65.5, 1, 66.5, 1, 67, 0, 92, 0, 92.5, 1, 93.5, 1, 94, 0, 97, 0, 97.5, 1, 98.5, 1, 99, 0, 124, 0, 124.5, 1, 125.5, 1, 126, 0, 129, 0, 129.5, 1, 130.5, 1, 131, 0, 156, 0, 156.5, 1, 157.5, 1, 158, 0, 161, 0, 161.5, 1, 162.5, 1, 163, 0, 188, 0, 188.5, 1, 189.5, 1, 190, 0, 193, 0, 193.5, 1, 194.5, 1, 195, 0, 220, 0, 220.5, 1, 221.5, 1, 222, 0, 225, 0, 225.5, 1, 226.5, 1, 227, 0, 252, 0, 252.5, 1, 253.5, 1, 254, 0, 255, 0)
-BCOLB2 colb2_src 0 V = {vdd} - v(col2_src)
-BCOL3 col3_src 0 V = {vdd} * pwl(v(code), 0, 0, 2, 0, 2.5, 1, 3.5, 1, 4, 0, 27, 0, 27.5, 1, 28.5, 1, 29, 0, 34, 0, 34.5, 1, 35.5, 1, 36, 0, 59, 0, 59.5, 1, 60.5, 1, 61, 0, 66, 0, 66.5, 1, 67.5, 1, 68, 0, 91, 0, 91.5, 1, 92.5, 1, 93, 0, 98, 0, 98.5, 1, 99.5, 1, 100, 0, 123, 0, 123.5, 1, 124.5, 1, 125, 0, 130, 0, 130.5, 1, 131.5, 1, 132, 0, 155, 0, 155.5, 1, 156.5, 1, 157, 0, 162, 0, 162.5, 1, 163.5, 1, 164, 0, 187, 0, 187.5, 1, 188.5, 1, 189, 0, 194, 0, 194.5, 1, 195.5, 1, 196, 0, 219, 0, 219.5, 1, 220.5, 1, 221, 0, 226, 0, 226.5, 1, 227.5, 1, 228, 0, 251, 0, 251.5, 1, 252.5, 1, 253, 0, 255, 0)
-BCOLB3 colb3_src 0 V = {vdd} - v(col3_src)
-BCOL4 col4_src 0 V = {vdd} * pwl(v(code), 0, 0, 3, 0, 3.5, 1, 4.5, 1, 5, 0, 26, 0, 26.5, 1, 27.5, 1, 28, 0, 35, 0, 35.5, 1, 36.5, 1, 37, 0, 58, 0, 58.5, 1, 59.5, 1, 60, 0, 67, 0, 67.5, 1, 68.5, 1, 69, 0, 90, 0, 90.5, 1, 91.5, 1, 92, 0, 99, 0, 99.5, 1, 100.5, 1, 101, 0, 122, 0, 122.5, 1, 123.5, 1, 124, 0, 131, 0, 131.5, 1, 132.5, 1, 133, 0, 154, 0, 154.5, 1, 155.5, 1, 156, 0, 163, 0, 163.5, 1, 164.5, 1, 165, 0, 186, 0, 186.5, 1, 187.5, 1, 188, 0, 195, 0, 195.5, 1, 196.5, 1, 197, 0, 218, 0, 218.5, 1, 219.5, 1, 220, 0, 227, 0, 227.5, 1, 228.5, 1, 229, 0, 250, 0, 250.5, 1, 251.5, 1, 252, 0, 255, 0)
-BCOLB4 colb4_src 0 V = {vdd} - v(col4_src)
-BCOL5 col5_src 0 V = {vdd} * pwl(v(code), 0, 0, 4, 0, 4.5, 1, 5.5, 1, 6, 0, 25, 0, 25.5, 1, 26.5, 1, 27, 0, 36, 0, 36.5, 1, 37.5, 1, 38, 0, 57, 0, 57.5, 1, 58.5, 1, 59, 0, 68, 0, 68.5, 1, 69.5, 1, 70, 0, 89, 0, 89.5, 1, 90.5, 1, 91, 0, 100, 0, 100.5, 1, 101.5, 1, 102, 0, 121, 0, 121.5, 1, 122.5, 1, 123, 0, 132, 0, 132.5, 1, 133.5, 1, 134, 0, 153, 0, 153.5, 1, 154.5, 1, 155, 0, 164, 0, 164.5, 1, 165.5, 1, 166, 0, 185, 0, 185.5, 1, 186.5, 1, 187, 0, 196, 0, 196.5, 1, 197.5, 1, 198, 0, 217, 0, 217.5, 1, 218.5, 1, 219, 0, 228, 0, 228.5, 1, 229.5, 1, 230, 0, 249, 0, 249.5, 1, 250.5, 1, 251, 0, 255, 0)
-BCOLB5 colb5_src 0 V = {vdd} - v(col5_src)
-BCOL6 col6_src 0 V = {vdd} * pwl(v(code), 0, 0, 5, 0, 5.5, 1, 6.5, 1, 7, 0, 24, 0, 24.5, 1, 25.5, 1, 26, 0, 37, 0, 37.5, 1, 38.5, 1, 39, 0, 56, 0, 56.5, 1, 57.5, 1, 58, 0, 69, 0, 69.5, 1, 70.5, 1, 71, 0, 88, 0, 88.5, 1, 89.5, 1, 90, 0, 101, 0, 101.5, 1, 102.5, 1, 103, 0, 120, 0, 120.5, 1, 121.5, 1, 122, 0, 133, 0, 133.5, 1, 134.5, 1, 135, 0, 152, 0, 152.5, 1, 153.5, 1, 154, 0, 165, 0, 165.5, 1, 166.5, 1, 167, 0, 184, 0, 184.5, 1, 185.5, 1, 186, 0, 197, 0, 197.5, 1, 198.5, 1, 199, 0, 216, 0, 216.5, 1, 217.5, 1, 218, 0, 229, 0, 229.5, 1, 230.5, 1, 231, 0, 248, 0, 248.5, 1, 249.5, 1, 250, 0, 255, 0)
-BCOLB6 colb6_src 0 V = {vdd} - v(col6_src)
-BCOL7 col7_src 0 V = {vdd} * pwl(v(code), 0, 0, 6, 0, 6.5, 1, 7.5, 1, 8, 0, 23, 0, 23.5, 1, 24.5, 1, 25, 0, 38, 0, 38.5, 1, 39.5, 1, 40, 0, 55, 0, 55.5, 1, 56.5, 1, 57, 0, 70, 0, 70.5, 1, 71.5, 1, 72, 0, 87, 0, 87.5, 1, 88.5, 1, 89, 0, 102, 0, 102.5, 1, 103.5, 1, 104, 0, 119, 0, 119.5, 1, 120.5, 1, 121, 0, 134, 0, 134.5, 1, 135.5, 1, 136, 0, 151, 0, 151.5, 1, 152.5, 1, 153, 0, 166, 0, 166.5, 1, 167.5, 1, 168, 0, 183, 0, 183.5, 1, 184.5, 1, 185, 0, 198, 0, 198.5, 1, 199.5, 1, 200, 0, 215, 0, 215.5, 1, 216.5, 1, 217, 0, 230, 0, 230.5, 1, 231.5, 1, 232, 0, 247, 0, 247.5, 1, 248.5, 1, 249, 0, 255, 0)
-BCOLB7 colb7_src 0 V = {vdd} - v(col7_src)
-BCOL8 col8_src 0 V = {vdd} * pwl(v(code), 0, 0, 7, 0, 7.5, 1, 8.5, 1, 9, 0, 22, 0, 22.5, 1, 23.5, 1, 24, 0, 39, 0, 39.5, 1, 40.5, 1, 41, 0, 54, 0, 54.5, 1, 55.5, 1, 56, 0, 71, 0, 71.5, 1, 72.5, 1, 73, 0, 86, 0, 86.5, 1, 87.5, 1, 88, 0, 103, 0, 103.5, 1, 104.5, 1, 105, 0, 118, 0, 118.5, 1, 119.5, 1, 120, 0, 135, 0, 135.5, 1, 136.5, 1, 137, 0, 150, 0, 150.5, 1, 151.5, 1, 152, 0, 167, 0, 167.5, 1, 168.5, 1, 169, 0, 182, 0, 182.5, 1, 183.5, 1, 184, 0, 199, 0, 199.5, 1, 200.5, 1, 201, 0, 214, 0, 214.5, 1, 215.5, 1, 216, 0, 231, 0, 231.5, 1, 232.5, 1, 233, 0, 246, 0, 246.5, 1, 247.5, 1, 248, 0, 255, 0)
-BCOLB8 colb8_src 0 V = {vdd} - v(col8_src)
-BCOL9 col9_src 0 V = {vdd} * pwl(v(code), 0, 0, 8, 0, 8.5, 1, 9.5, 1, 10, 0, 21, 0, 21.5, 1, 22.5, 1, 23, 0, 40, 0, 40.5, 1, 41.5, 1, 42, 0, 53, 0, 53.5, 1, 54.5, 1, 55, 0, 72, 0, 72.5, 1, 73.5, 1, 74, 0, 85, 0, 85.5, 1, 86.5, 1, 87, 0, 104, 0, 104.5, 1, 105.5, 1, 106, 0, 117, 0, 117.5, 1, 118.5, 1, 119, 0, 136, 0, 136.5, 1, 137.5, 1, 138, 0, 149, 0, 149.5, 1, 150.5, 1, 151, 0, 168, 0, 168.5, 1, 169.5, 1, 170, 0, 181, 0, 181.5, 1, 182.5, 1, 183, 0, 200, 0, 200.5, 1, 201.5, 1, 202, 0, 213, 0, 213.5, 1, 214.5, 1, 215, 0, 232, 0, 232.5, 1, 233.5, 1, 234, 0, 245, 0, 245.5, 1, 246.5, 1, 247, 0, 255, 0)
-BCOLB9 colb9_src 0 V = {vdd} - v(col9_src)
-BCOL10 col10_src 0 V = {vdd} * pwl(v(code), 0, 0, 9, 0, 9.5, 1, 10.5, 1, 11, 0, 20, 0, 20.5, 1, 21.5, 1, 22, 0, 41, 0, 41.5, 1, 42.5, 1, 43, 0, 52, 0, 52.5, 1, 53.5, 1, 54, 0, 73, 0, 73.5, 1, 74.5, 1, 75, 0, 84, 0, 84.5, 1, 85.5, 1, 86, 0, 105, 0, 105.5, 1, 106.5, 1, 107, 0, 116, 0, 116.5, 1, 117.5, 1, 118, 0, 137, 0, 137.5, 1, 138.5, 1, 139, 0, 148, 0, 148.5, 1, 149.5, 1, 150, 0, 169, 0, 169.5, 1, 170.5, 1, 171, 0, 180, 0, 180.5, 1, 181.5, 1, 182, 0, 201, 0, 201.5, 1, 202.5, 1, 203, 0, 212, 0, 212.5, 1, 213.5, 1, 214, 0, 233, 0, 233.5, 1, 234.5, 1, 235, 0, 244, 0, 244.5, 1, 245.5, 1, 246, 0, 255, 0)
-BCOLB10 colb10_src 0 V = {vdd} - v(col10_src)
-BCOL11 col11_src 0 V = {vdd} * pwl(v(code), 0, 0, 10, 0, 10.5, 1, 11.5, 1, 12, 0, 19, 0, 19.5, 1, 20.5, 1, 21, 0, 42, 0, 42.5, 1, 43.5, 1, 44, 0, 51, 0, 51.5, 1, 52.5, 1, 53, 0, 74, 0, 74.5, 1, 75.5, 1, 76, 0, 83, 0, 83.5, 1, 84.5, 1, 85, 0, 106, 0, 106.5, 1, 107.5, 1, 108, 0, 115, 0, 115.5, 1, 116.5, 1, 117, 0, 138, 0, 138.5, 1, 139.5, 1, 140, 0, 147, 0, 147.5, 1, 148.5, 1, 149, 0, 170, 0, 170.5, 1, 171.5, 1, 172, 0, 179, 0, 179.5, 1, 180.5, 1, 181, 0, 202, 0, 202.5, 1, 203.5, 1, 204, 0, 211, 0, 211.5, 1, 212.5, 1, 213, 0, 234, 0, 234.5, 1, 235.5, 1, 236, 0, 243, 0, 243.5, 1, 244.5, 1, 245, 0, 255, 0)
-BCOLB11 colb11_src 0 V = {vdd} - v(col11_src)
-BCOL12 col12_src 0 V = {vdd} * pwl(v(code), 0, 0, 11, 0, 11.5, 1, 12.5, 1, 13, 0, 18, 0, 18.5, 1, 19.5, 1, 20, 0, 43, 0, 43.5, 1, 44.5, 1, 45, 0, 50, 0, 50.5, 1, 51.5, 1, 52, 0, 75, 0, 75.5, 1, 76.5, 1, 77, 0, 82, 0, 82.5, 1, 83.5, 1, 84, 0, 107, 0, 107.5, 1, 108.5, 1, 109, 0, 114, 0, 114.5, 1, 115.5, 1, 116, 0, 139, 0, 139.5, 1, 140.5, 1, 141, 0, 146, 0, 146.5, 1, 147.5, 1, 148, 0, 171, 0, 171.5, 1, 172.5, 1, 173, 0, 178, 0, 178.5, 1, 179.5, 1, 180, 0, 203, 0, 203.5, 1, 204.5, 1, 205, 0, 210, 0, 210.5, 1, 211.5, 1, 212, 0, 235, 0, 235.5, 1, 236.5, 1, 237, 0, 242, 0, 242.5, 1, 243.5, 1, 244, 0, 255, 0)
-BCOLB12 colb12_src 0 V = {vdd} - v(col12_src)
-BCOL13 col13_src 0 V = {vdd} * pwl(v(code), 0, 0, 12, 0, 12.5, 1, 13.5, 1, 14, 0, 17, 0, 17.5, 1, 18.5, 1, 19, 0, 44, 0, 44.5, 1, 45.5, 1, 46, 0, 49, 0, 49.5, 1, 50.5, 1, 51, 0, 76, 0, 76.5, 1, 77.5, 1, 78, 0, 81, 0, 81.5, 1, 82.5, 1, 83, 0, 108, 0, 108.5, 1, 109.5, 1, 110, 0, 113, 0, 113.5, 1, 114.5, 1, 115, 0, 140, 0, 140.5, 1, 141.5, 1, 142, 0, 145, 0, 145.5, 1, 146.5, 1, 147, 0, 172, 0, 172.5, 1, 173.5, 1, 174, 0, 177, 0, 177.5, 1, 178.5, 1, 179, 0, 204, 0, 204.5, 1, 205.5, 1, 206, 0, 209, 0, 209.5, 1, 210.5, 1, 211, 0, 236, 0, 236.5, 1, 237.5, 1, 238, 0, 241, 0, 241.5, 1, 242.5, 1, 243, 0, 255, 0)
-BCOLB13 colb13_src 0 V = {vdd} - v(col13_src)
-BCOL14 col14_src 0 V = {vdd} * pwl(v(code), 0, 0, 13, 0, 13.5, 1, 14.5, 1, 15, 0, 16, 0, 16.5, 1, 17.5, 1, 18, 0, 45, 0, 45.5, 1, 46.5, 1, 47, 0, 48, 0, 48.5, 1, 49.5, 1, 50, 0, 77, 0, 77.5, 1, 78.5, 1, 79, 0, 80, 0, 80.5, 1, 81.5, 1, 82, 0, 109, 0, 109.5, 1, 110.5, 1, 111, 0, 112, 0, 112.5, 1, 113.5, 1, 114, 0, 141, 0, 141.5, 1, 142.5, 1, 143, 0, 144, 0, 144.5, 1, 145.5, 1, 146, 0, 173, 0, 173.5, 1, 174.5, 1, 175, 0, 176, 0, 176.5, 1, 177.5, 1, 178, 0, 205, 0, 205.5, 1, 206.5, 1, 207, 0, 208, 0, 208.5, 1, 209.5, 1, 210, 0, 237, 0, 237.5, 1, 238.5, 1, 239, 0, 240, 0, 240.5, 1, 241.5, 1, 242, 0, 255, 0)
-BCOLB14 colb14_src 0 V = {vdd} - v(col14_src)
-BCOL15 col15_src 0 V = {vdd} * pwl(v(code), 0, 0, 14, 0, 14.5, 1, 16.5, 1, 17, 0, 46, 0, 46.5, 1, 48.5, 1, 49, 0, 78, 0, 78.5, 1, 80.5, 1, 81, 0, 110, 0, 110.5, 1, 112.5, 1, 113, 0, 142, 0, 142.5, 1, 144.5, 1, 145, 0, 174, 0, 174.5, 1, 176.5, 1, 177, 0, 206, 0, 206.5, 1, 208.5, 1, 209, 0, 238, 0, 238.5, 1, 240.5, 1, 241, 0, 255, 0)
-BCOLB15 colb15_src 0 V = {vdd} - v(col15_src)
+* one-hot selects at AVDD level, typed out by benches/core_select.py
+BROW0 row0_src 0 V = {vdd} * pwl(v(code), -1, 1, 15.6, 1, 15.8, 0, 256, 0)
+BROW1 row1_src 0 V = {vdd} * pwl(v(code), -1, 0, 15.2, 0, 15.4, 1, 31.6, 1, 31.8, 0, 256, 0)
+BROW2 row2_src 0 V = {vdd} * pwl(v(code), -1, 0, 31.2, 0, 31.4, 1, 47.6, 1, 47.8, 0, 256, 0)
+BROW3 row3_src 0 V = {vdd} * pwl(v(code), -1, 0, 47.2, 0, 47.4, 1, 63.6, 1, 63.8, 0, 256, 0)
+BROW4 row4_src 0 V = {vdd} * pwl(v(code), -1, 0, 63.2, 0, 63.4, 1, 79.6, 1, 79.8, 0, 256, 0)
+BROW5 row5_src 0 V = {vdd} * pwl(v(code), -1, 0, 79.2, 0, 79.4, 1, 95.6, 1, 95.8, 0, 256, 0)
+BROW6 row6_src 0 V = {vdd} * pwl(v(code), -1, 0, 95.2, 0, 95.4, 1, 111.6, 1, 111.8, 0, 256, 0)
+BROW7 row7_src 0 V = {vdd} * pwl(v(code), -1, 0, 111.2, 0, 111.4, 1, 127.6, 1, 127.8, 0, 256, 0)
+BROW8 row8_src 0 V = {vdd} * pwl(v(code), -1, 0, 127.2, 0, 127.4, 1, 143.6, 1, 143.8, 0, 256, 0)
+BROW9 row9_src 0 V = {vdd} * pwl(v(code), -1, 0, 143.2, 0, 143.4, 1, 159.6, 1, 159.8, 0, 256, 0)
+BROW10 row10_src 0 V = {vdd} * pwl(v(code), -1, 0, 159.2, 0, 159.4, 1, 175.6, 1, 175.8, 0, 256, 0)
+BROW11 row11_src 0 V = {vdd} * pwl(v(code), -1, 0, 175.2, 0, 175.4, 1, 191.6, 1, 191.8, 0, 256, 0)
+BROW12 row12_src 0 V = {vdd} * pwl(v(code), -1, 0, 191.2, 0, 191.4, 1, 207.6, 1, 207.8, 0, 256, 0)
+BROW13 row13_src 0 V = {vdd} * pwl(v(code), -1, 0, 207.2, 0, 207.4, 1, 223.6, 1, 223.8, 0, 256, 0)
+BROW14 row14_src 0 V = {vdd} * pwl(v(code), -1, 0, 223.2, 0, 223.4, 1, 239.6, 1, 239.8, 0, 256, 0)
+BROW15 row15_src 0 V = {vdd} * pwl(v(code), -1, 0, 239.2, 0, 239.4, 1, 256, 1)
+BCOL0 col0_src 0 V = {vdd} * pwl(v(code), -1, 1, 0.6, 1, 0.8, 0, 30.2, 0, 30.4, 1, 32.6, 1, 32.8, 0, 62.2, 0, 62.4, 1, 64.6, 1, 64.8, 0, 94.2, 0, 94.4, 1, 96.6, 1, 96.8, 0, 126.2, 0, 126.4, 1, 128.6, 1, 128.8, 0, 158.2, 0, 158.4, 1, 160.6, 1, 160.8, 0, 190.2, 0, 190.4, 1, 192.6, 1, 192.8, 0, 222.2, 0, 222.4, 1, 224.6, 1, 224.8, 0, 254.2, 0, 254.4, 1, 256, 1)
+BCOL1 col1_src 0 V = {vdd} * pwl(v(code), -1, 0, 0.2, 0, 0.4, 1, 1.6, 1, 1.8, 0, 29.2, 0, 29.4, 1, 30.6, 1, 30.8, 0, 32.2, 0, 32.4, 1, 33.6, 1, 33.8, 0, 61.2, 0, 61.4, 1, 62.6, 1, 62.8, 0, 64.2, 0, 64.4, 1, 65.6, 1, 65.8, 0, 93.2, 0, 93.4, 1, 94.6, 1, 94.8, 0, 96.2, 0, 96.4, 1, 97.6, 1, 97.8, 0, 125.2, 0, 125.4, 1, 126.6, 1, 126.8, 0, 128.2, 0, 128.4, 1, 129.6, 1, 129.8, 0, 157.2, 0, 157.4, 1, 158.6, 1, 158.8, 0, 160.2, 0, 160.4, 1, 161.6, 1, 161.8, 0, 189.2, 0, 189.4, 1, 190.6, 1, 190.8, 0, 192.2, 0, 192.4, 1, 193.6, 1, 193.8, 0, 221.2, 0, 221.4, 1, 222.6, 1, 222.8, 0, 224.2, 0, 224.4, 1, 225.6, 1, 225.8, 0, 253.2, 0, 253.4, 1, 254.6, 1, 254.8, 0, 256, 0)
+BCOL2 col2_src 0 V = {vdd} * pwl(v(code), -1, 0, 1.2, 0, 1.4, 1, 2.6, 1, 2.8, 0, 28.2, 0, 28.4, 1, 29.6, 1, 29.8, 0, 33.2, 0, 33.4, 1, 34.6, 1, 34.8, 0, 60.2, 0, 60.4, 1, 61.6, 1, 61.8, 0, 65.2, 0, 65.4, 1, 66.6, 1, 66.8, 0, 92.2, 0, 92.4, 1, 93.6, 1, 93.8, 0, 97.2, 0, 97.4, 1, 98.6, 1, 98.8, 0, 124.2, 0, 124.4, 1, 125.6, 1, 125.8, 0, 129.2, 0, 129.4, 1, 130.6, 1, 130.8, 0, 156.2, 0, 156.4, 1, 157.6, 1, 157.8, 0, 161.2, 0, 161.4, 1, 162.6, 1, 162.8, 0, 188.2, 0, 188.4, 1, 189.6, 1, 189.8, 0, 193.2, 0, 193.4, 1, 194.6, 1, 194.8, 0, 220.2, 0, 220.4, 1, 221.6, 1, 221.8, 0, 225.2, 0, 225.4, 1, 226.6, 1, 226.8, 0, 252.2, 0, 252.4, 1, 253.6, 1, 253.8, 0, 256, 0)
+BCOL3 col3_src 0 V = {vdd} * pwl(v(code), -1, 0, 2.2, 0, 2.4, 1, 3.6, 1, 3.8, 0, 27.2, 0, 27.4, 1, 28.6, 1, 28.8, 0, 34.2, 0, 34.4, 1, 35.6, 1, 35.8, 0, 59.2, 0, 59.4, 1, 60.6, 1, 60.8, 0, 66.2, 0, 66.4, 1, 67.6, 1, 67.8, 0, 91.2, 0, 91.4, 1, 92.6, 1, 92.8, 0, 98.2, 0, 98.4, 1, 99.6, 1, 99.8, 0, 123.2, 0, 123.4, 1, 124.6, 1, 124.8, 0, 130.2, 0, 130.4, 1, 131.6, 1, 131.8, 0, 155.2, 0, 155.4, 1, 156.6, 1, 156.8, 0, 162.2, 0, 162.4, 1, 163.6, 1, 163.8, 0, 187.2, 0, 187.4, 1, 188.6, 1, 188.8, 0, 194.2, 0, 194.4, 1, 195.6, 1, 195.8, 0, 219.2, 0, 219.4, 1, 220.6, 1, 220.8, 0, 226.2, 0, 226.4, 1, 227.6, 1, 227.8, 0, 251.2, 0, 251.4, 1, 252.6, 1, 252.8, 0, 256, 0)
+BCOL4 col4_src 0 V = {vdd} * pwl(v(code), -1, 0, 3.2, 0, 3.4, 1, 4.6, 1, 4.8, 0, 26.2, 0, 26.4, 1, 27.6, 1, 27.8, 0, 35.2, 0, 35.4, 1, 36.6, 1, 36.8, 0, 58.2, 0, 58.4, 1, 59.6, 1, 59.8, 0, 67.2, 0, 67.4, 1, 68.6, 1, 68.8, 0, 90.2, 0, 90.4, 1, 91.6, 1, 91.8, 0, 99.2, 0, 99.4, 1, 100.6, 1, 100.8, 0, 122.2, 0, 122.4, 1, 123.6, 1, 123.8, 0, 131.2, 0, 131.4, 1, 132.6, 1, 132.8, 0, 154.2, 0, 154.4, 1, 155.6, 1, 155.8, 0, 163.2, 0, 163.4, 1, 164.6, 1, 164.8, 0, 186.2, 0, 186.4, 1, 187.6, 1, 187.8, 0, 195.2, 0, 195.4, 1, 196.6, 1, 196.8, 0, 218.2, 0, 218.4, 1, 219.6, 1, 219.8, 0, 227.2, 0, 227.4, 1, 228.6, 1, 228.8, 0, 250.2, 0, 250.4, 1, 251.6, 1, 251.8, 0, 256, 0)
+BCOL5 col5_src 0 V = {vdd} * pwl(v(code), -1, 0, 4.2, 0, 4.4, 1, 5.6, 1, 5.8, 0, 25.2, 0, 25.4, 1, 26.6, 1, 26.8, 0, 36.2, 0, 36.4, 1, 37.6, 1, 37.8, 0, 57.2, 0, 57.4, 1, 58.6, 1, 58.8, 0, 68.2, 0, 68.4, 1, 69.6, 1, 69.8, 0, 89.2, 0, 89.4, 1, 90.6, 1, 90.8, 0, 100.2, 0, 100.4, 1, 101.6, 1, 101.8, 0, 121.2, 0, 121.4, 1, 122.6, 1, 122.8, 0, 132.2, 0, 132.4, 1, 133.6, 1, 133.8, 0, 153.2, 0, 153.4, 1, 154.6, 1, 154.8, 0, 164.2, 0, 164.4, 1, 165.6, 1, 165.8, 0, 185.2, 0, 185.4, 1, 186.6, 1, 186.8, 0, 196.2, 0, 196.4, 1, 197.6, 1, 197.8, 0, 217.2, 0, 217.4, 1, 218.6, 1, 218.8, 0, 228.2, 0, 228.4, 1, 229.6, 1, 229.8, 0, 249.2, 0, 249.4, 1, 250.6, 1, 250.8, 0, 256, 0)
+BCOL6 col6_src 0 V = {vdd} * pwl(v(code), -1, 0, 5.2, 0, 5.4, 1, 6.6, 1, 6.8, 0, 24.2, 0, 24.4, 1, 25.6, 1, 25.8, 0, 37.2, 0, 37.4, 1, 38.6, 1, 38.8, 0, 56.2, 0, 56.4, 1, 57.6, 1, 57.8, 0, 69.2, 0, 69.4, 1, 70.6, 1, 70.8, 0, 88.2, 0, 88.4, 1, 89.6, 1, 89.8, 0, 101.2, 0, 101.4, 1, 102.6, 1, 102.8, 0, 120.2, 0, 120.4, 1, 121.6, 1, 121.8, 0, 133.2, 0, 133.4, 1, 134.6, 1, 134.8, 0, 152.2, 0, 152.4, 1, 153.6, 1, 153.8, 0, 165.2, 0, 165.4, 1, 166.6, 1, 166.8, 0, 184.2, 0, 184.4, 1, 185.6, 1, 185.8, 0, 197.2, 0, 197.4, 1, 198.6, 1, 198.8, 0, 216.2, 0, 216.4, 1, 217.6, 1, 217.8, 0, 229.2, 0, 229.4, 1, 230.6, 1, 230.8, 0, 248.2, 0, 248.4, 1, 249.6, 1, 249.8, 0, 256, 0)
+BCOL7 col7_src 0 V = {vdd} * pwl(v(code), -1, 0, 6.2, 0, 6.4, 1, 7.6, 1, 7.8, 0, 23.2, 0, 23.4, 1, 24.6, 1, 24.8, 0, 38.2, 0, 38.4, 1, 39.6, 1, 39.8, 0, 55.2, 0, 55.4, 1, 56.6, 1, 56.8, 0, 70.2, 0, 70.4, 1, 71.6, 1, 71.8, 0, 87.2, 0, 87.4, 1, 88.6, 1, 88.8, 0, 102.2, 0, 102.4, 1, 103.6, 1, 103.8, 0, 119.2, 0, 119.4, 1, 120.6, 1, 120.8, 0, 134.2, 0, 134.4, 1, 135.6, 1, 135.8, 0, 151.2, 0, 151.4, 1, 152.6, 1, 152.8, 0, 166.2, 0, 166.4, 1, 167.6, 1, 167.8, 0, 183.2, 0, 183.4, 1, 184.6, 1, 184.8, 0, 198.2, 0, 198.4, 1, 199.6, 1, 199.8, 0, 215.2, 0, 215.4, 1, 216.6, 1, 216.8, 0, 230.2, 0, 230.4, 1, 231.6, 1, 231.8, 0, 247.2, 0, 247.4, 1, 248.6, 1, 248.8, 0, 256, 0)
+BCOL8 col8_src 0 V = {vdd} * pwl(v(code), -1, 0, 7.2, 0, 7.4, 1, 8.6, 1, 8.8, 0, 22.2, 0, 22.4, 1, 23.6, 1, 23.8, 0, 39.2, 0, 39.4, 1, 40.6, 1, 40.8, 0, 54.2, 0, 54.4, 1, 55.6, 1, 55.8, 0, 71.2, 0, 71.4, 1, 72.6, 1, 72.8, 0, 86.2, 0, 86.4, 1, 87.6, 1, 87.8, 0, 103.2, 0, 103.4, 1, 104.6, 1, 104.8, 0, 118.2, 0, 118.4, 1, 119.6, 1, 119.8, 0, 135.2, 0, 135.4, 1, 136.6, 1, 136.8, 0, 150.2, 0, 150.4, 1, 151.6, 1, 151.8, 0, 167.2, 0, 167.4, 1, 168.6, 1, 168.8, 0, 182.2, 0, 182.4, 1, 183.6, 1, 183.8, 0, 199.2, 0, 199.4, 1, 200.6, 1, 200.8, 0, 214.2, 0, 214.4, 1, 215.6, 1, 215.8, 0, 231.2, 0, 231.4, 1, 232.6, 1, 232.8, 0, 246.2, 0, 246.4, 1, 247.6, 1, 247.8, 0, 256, 0)
+BCOL9 col9_src 0 V = {vdd} * pwl(v(code), -1, 0, 8.2, 0, 8.4, 1, 9.6, 1, 9.8, 0, 21.2, 0, 21.4, 1, 22.6, 1, 22.8, 0, 40.2, 0, 40.4, 1, 41.6, 1, 41.8, 0, 53.2, 0, 53.4, 1, 54.6, 1, 54.8, 0, 72.2, 0, 72.4, 1, 73.6, 1, 73.8, 0, 85.2, 0, 85.4, 1, 86.6, 1, 86.8, 0, 104.2, 0, 104.4, 1, 105.6, 1, 105.8, 0, 117.2, 0, 117.4, 1, 118.6, 1, 118.8, 0, 136.2, 0, 136.4, 1, 137.6, 1, 137.8, 0, 149.2, 0, 149.4, 1, 150.6, 1, 150.8, 0, 168.2, 0, 168.4, 1, 169.6, 1, 169.8, 0, 181.2, 0, 181.4, 1, 182.6, 1, 182.8, 0, 200.2, 0, 200.4, 1, 201.6, 1, 201.8, 0, 213.2, 0, 213.4, 1, 214.6, 1, 214.8, 0, 232.2, 0, 232.4, 1, 233.6, 1, 233.8, 0, 245.2, 0, 245.4, 1, 246.6, 1, 246.8, 0, 256, 0)
+BCOL10 col10_src 0 V = {vdd} * pwl(v(code), -1, 0, 9.2, 0, 9.4, 1, 10.6, 1, 10.8, 0, 20.2, 0, 20.4, 1, 21.6, 1, 21.8, 0, 41.2, 0, 41.4, 1, 42.6, 1, 42.8, 0, 52.2, 0, 52.4, 1, 53.6, 1, 53.8, 0, 73.2, 0, 73.4, 1, 74.6, 1, 74.8, 0, 84.2, 0, 84.4, 1, 85.6, 1, 85.8, 0, 105.2, 0, 105.4, 1, 106.6, 1, 106.8, 0, 116.2, 0, 116.4, 1, 117.6, 1, 117.8, 0, 137.2, 0, 137.4, 1, 138.6, 1, 138.8, 0, 148.2, 0, 148.4, 1, 149.6, 1, 149.8, 0, 169.2, 0, 169.4, 1, 170.6, 1, 170.8, 0, 180.2, 0, 180.4, 1, 181.6, 1, 181.8, 0, 201.2, 0, 201.4, 1, 202.6, 1, 202.8, 0, 212.2, 0, 212.4, 1, 213.6, 1, 213.8, 0, 233.2, 0, 233.4, 1, 234.6, 1, 234.8, 0, 244.2, 0, 244.4, 1, 245.6, 1, 245.8, 0, 256, 0)
+BCOL11 col11_src 0 V = {vdd} * pwl(v(code), -1, 0, 10.2, 0, 10.4, 1, 11.6, 1, 11.8, 0, 19.2, 0, 19.4, 1, 20.6, 1, 20.8, 0, 42.2, 0, 42.4, 1, 43.6, 1, 43.8, 0, 51.2, 0, 51.4, 1, 52.6, 1, 52.8, 0, 74.2, 0, 74.4, 1, 75.6, 1, 75.8, 0, 83.2, 0, 83.4, 1, 84.6, 1, 84.8, 0, 106.2, 0, 106.4, 1, 107.6, 1, 107.8, 0, 115.2, 0, 115.4, 1, 116.6, 1, 116.8, 0, 138.2, 0, 138.4, 1, 139.6, 1, 139.8, 0, 147.2, 0, 147.4, 1, 148.6, 1, 148.8, 0, 170.2, 0, 170.4, 1, 171.6, 1, 171.8, 0, 179.2, 0, 179.4, 1, 180.6, 1, 180.8, 0, 202.2, 0, 202.4, 1, 203.6, 1, 203.8, 0, 211.2, 0, 211.4, 1, 212.6, 1, 212.8, 0, 234.2, 0, 234.4, 1, 235.6, 1, 235.8, 0, 243.2, 0, 243.4, 1, 244.6, 1, 244.8, 0, 256, 0)
+BCOL12 col12_src 0 V = {vdd} * pwl(v(code), -1, 0, 11.2, 0, 11.4, 1, 12.6, 1, 12.8, 0, 18.2, 0, 18.4, 1, 19.6, 1, 19.8, 0, 43.2, 0, 43.4, 1, 44.6, 1, 44.8, 0, 50.2, 0, 50.4, 1, 51.6, 1, 51.8, 0, 75.2, 0, 75.4, 1, 76.6, 1, 76.8, 0, 82.2, 0, 82.4, 1, 83.6, 1, 83.8, 0, 107.2, 0, 107.4, 1, 108.6, 1, 108.8, 0, 114.2, 0, 114.4, 1, 115.6, 1, 115.8, 0, 139.2, 0, 139.4, 1, 140.6, 1, 140.8, 0, 146.2, 0, 146.4, 1, 147.6, 1, 147.8, 0, 171.2, 0, 171.4, 1, 172.6, 1, 172.8, 0, 178.2, 0, 178.4, 1, 179.6, 1, 179.8, 0, 203.2, 0, 203.4, 1, 204.6, 1, 204.8, 0, 210.2, 0, 210.4, 1, 211.6, 1, 211.8, 0, 235.2, 0, 235.4, 1, 236.6, 1, 236.8, 0, 242.2, 0, 242.4, 1, 243.6, 1, 243.8, 0, 256, 0)
+BCOL13 col13_src 0 V = {vdd} * pwl(v(code), -1, 0, 12.2, 0, 12.4, 1, 13.6, 1, 13.8, 0, 17.2, 0, 17.4, 1, 18.6, 1, 18.8, 0, 44.2, 0, 44.4, 1, 45.6, 1, 45.8, 0, 49.2, 0, 49.4, 1, 50.6, 1, 50.8, 0, 76.2, 0, 76.4, 1, 77.6, 1, 77.8, 0, 81.2, 0, 81.4, 1, 82.6, 1, 82.8, 0, 108.2, 0, 108.4, 1, 109.6, 1, 109.8, 0, 113.2, 0, 113.4, 1, 114.6, 1, 114.8, 0, 140.2, 0, 140.4, 1, 141.6, 1, 141.8, 0, 145.2, 0, 145.4, 1, 146.6, 1, 146.8, 0, 172.2, 0, 172.4, 1, 173.6, 1, 173.8, 0, 177.2, 0, 177.4, 1, 178.6, 1, 178.8, 0, 204.2, 0, 204.4, 1, 205.6, 1, 205.8, 0, 209.2, 0, 209.4, 1, 210.6, 1, 210.8, 0, 236.2, 0, 236.4, 1, 237.6, 1, 237.8, 0, 241.2, 0, 241.4, 1, 242.6, 1, 242.8, 0, 256, 0)
+BCOL14 col14_src 0 V = {vdd} * pwl(v(code), -1, 0, 13.2, 0, 13.4, 1, 14.6, 1, 14.8, 0, 16.2, 0, 16.4, 1, 17.6, 1, 17.8, 0, 45.2, 0, 45.4, 1, 46.6, 1, 46.8, 0, 48.2, 0, 48.4, 1, 49.6, 1, 49.8, 0, 77.2, 0, 77.4, 1, 78.6, 1, 78.8, 0, 80.2, 0, 80.4, 1, 81.6, 1, 81.8, 0, 109.2, 0, 109.4, 1, 110.6, 1, 110.8, 0, 112.2, 0, 112.4, 1, 113.6, 1, 113.8, 0, 141.2, 0, 141.4, 1, 142.6, 1, 142.8, 0, 144.2, 0, 144.4, 1, 145.6, 1, 145.8, 0, 173.2, 0, 173.4, 1, 174.6, 1, 174.8, 0, 176.2, 0, 176.4, 1, 177.6, 1, 177.8, 0, 205.2, 0, 205.4, 1, 206.6, 1, 206.8, 0, 208.2, 0, 208.4, 1, 209.6, 1, 209.8, 0, 237.2, 0, 237.4, 1, 238.6, 1, 238.8, 0, 240.2, 0, 240.4, 1, 241.6, 1, 241.8, 0, 256, 0)
+BCOL15 col15_src 0 V = {vdd} * pwl(v(code), -1, 0, 14.2, 0, 14.4, 1, 16.6, 1, 16.8, 0, 46.2, 0, 46.4, 1, 48.6, 1, 48.8, 0, 78.2, 0, 78.4, 1, 80.6, 1, 80.8, 0, 110.2, 0, 110.4, 1, 112.6, 1, 112.8, 0, 142.2, 0, 142.4, 1, 144.6, 1, 144.8, 0, 174.2, 0, 174.4, 1, 176.6, 1, 176.8, 0, 206.2, 0, 206.4, 1, 208.6, 1, 208.8, 0, 238.2, 0, 238.4, 1, 240.6, 1, 240.8, 0, 256, 0)
+BROW0B row0b_src 0 V = {vdd} - v(row0_src)
+BROW1B row1b_src 0 V = {vdd} - v(row1_src)
+BROW2B row2b_src 0 V = {vdd} - v(row2_src)
+BROW3B row3b_src 0 V = {vdd} - v(row3_src)
+BROW4B row4b_src 0 V = {vdd} - v(row4_src)
+BROW5B row5b_src 0 V = {vdd} - v(row5_src)
+BROW6B row6b_src 0 V = {vdd} - v(row6_src)
+BROW7B row7b_src 0 V = {vdd} - v(row7_src)
+BROW8B row8b_src 0 V = {vdd} - v(row8_src)
+BROW9B row9b_src 0 V = {vdd} - v(row9_src)
+BROW10B row10b_src 0 V = {vdd} - v(row10_src)
+BROW11B row11b_src 0 V = {vdd} - v(row11_src)
+BROW12B row12b_src 0 V = {vdd} - v(row12_src)
+BROW13B row13b_src 0 V = {vdd} - v(row13_src)
+BROW14B row14b_src 0 V = {vdd} - v(row14_src)
+BROW15B row15b_src 0 V = {vdd} - v(row15_src)
+BCOL0B col0b_src 0 V = {vdd} - v(col0_src)
+BCOL1B col1b_src 0 V = {vdd} - v(col1_src)
+BCOL2B col2b_src 0 V = {vdd} - v(col2_src)
+BCOL3B col3b_src 0 V = {vdd} - v(col3_src)
+BCOL4B col4b_src 0 V = {vdd} - v(col4_src)
+BCOL5B col5b_src 0 V = {vdd} - v(col5_src)
+BCOL6B col6b_src 0 V = {vdd} - v(col6_src)
+BCOL7B col7b_src 0 V = {vdd} - v(col7_src)
+BCOL8B col8b_src 0 V = {vdd} - v(col8_src)
+BCOL9B col9b_src 0 V = {vdd} - v(col9_src)
+BCOL10B col10b_src 0 V = {vdd} - v(col10_src)
+BCOL11B col11b_src 0 V = {vdd} - v(col11_src)
+BCOL12B col12b_src 0 V = {vdd} - v(col12_src)
+BCOL13B col13b_src 0 V = {vdd} - v(col13_src)
+BCOL14B col14b_src 0 V = {vdd} - v(col14_src)
+BCOL15B col15b_src 0 V = {vdd} - v(col15_src)
 XRROW0 row0_src row0 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB0 rowb0_src rowb0 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB0 row0b_src rowb0 0 rppd w=0.5u l=2u b=0 m=1
 XRROW1 row1_src row1 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB1 rowb1_src rowb1 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB1 row1b_src rowb1 0 rppd w=0.5u l=2u b=0 m=1
 XRROW2 row2_src row2 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB2 rowb2_src rowb2 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB2 row2b_src rowb2 0 rppd w=0.5u l=2u b=0 m=1
 XRROW3 row3_src row3 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB3 rowb3_src rowb3 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB3 row3b_src rowb3 0 rppd w=0.5u l=2u b=0 m=1
 XRROW4 row4_src row4 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB4 rowb4_src rowb4 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB4 row4b_src rowb4 0 rppd w=0.5u l=2u b=0 m=1
 XRROW5 row5_src row5 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB5 rowb5_src rowb5 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB5 row5b_src rowb5 0 rppd w=0.5u l=2u b=0 m=1
 XRROW6 row6_src row6 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB6 rowb6_src rowb6 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB6 row6b_src rowb6 0 rppd w=0.5u l=2u b=0 m=1
 XRROW7 row7_src row7 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB7 rowb7_src rowb7 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB7 row7b_src rowb7 0 rppd w=0.5u l=2u b=0 m=1
 XRROW8 row8_src row8 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB8 rowb8_src rowb8 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB8 row8b_src rowb8 0 rppd w=0.5u l=2u b=0 m=1
 XRROW9 row9_src row9 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB9 rowb9_src rowb9 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB9 row9b_src rowb9 0 rppd w=0.5u l=2u b=0 m=1
 XRROW10 row10_src row10 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB10 rowb10_src rowb10 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB10 row10b_src rowb10 0 rppd w=0.5u l=2u b=0 m=1
 XRROW11 row11_src row11 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB11 rowb11_src rowb11 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB11 row11b_src rowb11 0 rppd w=0.5u l=2u b=0 m=1
 XRROW12 row12_src row12 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB12 rowb12_src rowb12 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB12 row12b_src rowb12 0 rppd w=0.5u l=2u b=0 m=1
 XRROW13 row13_src row13 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB13 rowb13_src rowb13 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB13 row13b_src rowb13 0 rppd w=0.5u l=2u b=0 m=1
 XRROW14 row14_src row14 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB14 rowb14_src rowb14 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB14 row14b_src rowb14 0 rppd w=0.5u l=2u b=0 m=1
 XRROW15 row15_src row15 0 rppd w=0.5u l=2u b=0 m=1
-XRROWB15 rowb15_src rowb15 0 rppd w=0.5u l=2u b=0 m=1
+XRROWB15 row15b_src rowb15 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL0 col0_src col0 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB0 colb0_src colb0 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB0 col0b_src colb0 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL1 col1_src col1 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB1 colb1_src colb1 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB1 col1b_src colb1 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL2 col2_src col2 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB2 colb2_src colb2 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB2 col2b_src colb2 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL3 col3_src col3 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB3 colb3_src colb3 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB3 col3b_src colb3 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL4 col4_src col4 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB4 colb4_src colb4 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB4 col4b_src colb4 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL5 col5_src col5 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB5 colb5_src colb5 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB5 col5b_src colb5 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL6 col6_src col6 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB6 colb6_src colb6 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB6 col6b_src colb6 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL7 col7_src col7 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB7 colb7_src colb7 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB7 col7b_src colb7 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL8 col8_src col8 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB8 colb8_src colb8 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB8 col8b_src colb8 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL9 col9_src col9 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB9 colb9_src colb9 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB9 col9b_src colb9 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL10 col10_src col10 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB10 colb10_src colb10 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB10 col10b_src colb10 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL11 col11_src col11 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB11 colb11_src colb11 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB11 col11b_src colb11 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL12 col12_src col12 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB12 colb12_src colb12 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB12 col12b_src colb12 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL13 col13_src col13 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB13 colb13_src colb13 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB13 col13b_src colb13 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL14 col14_src col14 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB14 colb14_src colb14 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB14 col14b_src colb14 0 rppd w=0.5u l=2u b=0 m=1
 XRCOL15 col15_src col15 0 rppd w=0.5u l=2u b=0 m=1
-XRCOLB15 colb15_src colb15 0 rppd w=0.5u l=2u b=0 m=1
+XRCOLB15 col15b_src colb15 0 rppd w=0.5u l=2u b=0 m=1
 
 * powered up, output switch closed
 VEN en_src 0 {vdd}

@@ -8,6 +8,8 @@ import re
 import sys
 from pathlib import Path
 
+from core_dnl import DnlError, worst_dnl
+
 CODES = 256
 
 
@@ -66,13 +68,15 @@ def linearity(codes, tap, out):
     tap = [tap[index] for index in order]
     out = [out[index] for index in order]
 
-    tap_lsb = (tap[-1] - tap[0]) / (CODES - 1)
     out_lsb = (out[-1] - out[0]) / (CODES - 1)
-    if tap_lsb <= 0 or out_lsb <= 0:
+    if out_lsb <= 0:
         raise MeasureError("the transfer does not rise from code 0 to code 255")
-    dnl = [(tap[code + 1] - tap[code]) / tap_lsb - 1 for code in range(CODES - 1)]
+    try:
+        dnl = worst_dnl(tap)
+    except DnlError as error:
+        raise MeasureError(str(error)) from None
     inl = [(out[code] - out[0] - code * out_lsb) / out_lsb for code in range(CODES)]
-    return max(map(abs, dnl)), max(map(abs, inl))
+    return dnl, max(map(abs, inl))
 
 
 def plateau_codes(sweep, *columns):
@@ -162,6 +166,15 @@ def step_charge(time, current, start, stop, before):
     return charge, peak
 
 
+def worst_while_high(time, value, flag, threshold, target):
+    """Largest |value - target| at the samples where flag is above threshold, and how long it is."""
+    high = [index for index, level in enumerate(flag) if level > threshold]
+    if not high:
+        raise MeasureError("the flag never rises")
+    duration = sum(time[index] - time[index - 1] for index in high if index > 0 and flag[index - 1] > threshold)
+    return max(abs(value[index] - target) for index in high), duration
+
+
 def worst_code_error(time, value, samples, low, high):
     """Largest |error| in LSB at (instant, code) samples against low + code (high - low) / 256."""
     if not samples:
@@ -237,9 +250,18 @@ def post_function(folder, schedule, low, high):
     print(f"max_error_lsb = {worst_code_error(table['time'], table['vout'], samples, low, high):.6g}")
 
 
+def post_ready(folder, code, low, high):
+    table = read_waveform(folder / "ready.txt", ["vout", "ready", "dvdd"])
+    lsb = (high - low) / CODES
+    threshold = max(table["dvdd"]) / 2
+    worst, duration = worst_while_high(table["time"], table["vout"], table["ready"], threshold, low + code * lsb)
+    print(f"ready_worst_error_lsb = {worst / lsb:.6g}")
+    print(f"ready_high_us = {duration * 1e6:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["linearity", "settle", "wake", "function"])
+    parser.add_argument("bench", choices=["linearity", "settle", "wake", "function", "ready"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--rise", type=float, help="instant of the rising code step, s")
     parser.add_argument("--fall", type=float, help="instant of the falling code step, s")
@@ -251,7 +273,8 @@ def main():
     parser.add_argument("--high", type=float, default=1.3, help="VREFH, V")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
-    needed = {"linearity": [], "settle": ["rise", "fall", "stop"], "wake": ["start", "stop", "code"], "function": ["schedule"]}
+    needed = {"linearity": [], "settle": ["rise", "fall", "stop"], "wake": ["start", "stop", "code"], "function": ["schedule"],
+              "ready": ["code"]}
     try:
         if absent := [name for name in needed[arguments.bench] if getattr(arguments, name) is None]:
             raise MeasureError("missing --" + ", --".join(absent))
@@ -261,8 +284,10 @@ def main():
             post_settle(folder, arguments.rise, arguments.fall, arguments.stop, arguments.low, arguments.high)
         elif arguments.bench == "wake":
             post_wake(folder, arguments.start, arguments.stop, arguments.code, arguments.low, arguments.high)
-        else:
+        elif arguments.bench == "function":
             post_function(folder, arguments.schedule, arguments.low, arguments.high)
+        else:
+            post_ready(folder, arguments.code, arguments.low, arguments.high)
     except MeasureError as error:
         print(f"error: {arguments.bench}: {error}", file=sys.stderr)
         sys.exit(1)

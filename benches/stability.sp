@@ -37,48 +37,47 @@ IPROBE 0 inn DC 0 AC 0
 .control
 save v(inn) v(vfb) vprobe#branch
 
-* switch closed, voltage then current injection
-* The two runs combine as Middlebrook's double injection, T = (Tv Ti - 1) / (Tv + Ti + 2),
-* so the loading on both sides of the break is kept.
-ac dec 20 0.1 1g
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 20 0.1 1g
-let tv = -ac1.v(vfb) / ac1.v(inn)
-let iy = -vprobe#branch
-let ti = -iy / (iy + 1)
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac ugf_closed when loop_db=0 fall=1
-meas ac phase_closed find loop_deg when loop_db=0 fall=1
-meas ac gain_closed_db find loop_db at=0.1
-let pm_closed_deg = 180 + phase_closed
-
-* switch open
-alterparam swen_level = 0
-reset
-alter @vprobe[acmag] = 1
-alter @iprobe[acmag] = 0
-ac dec 20 0.1 1g
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 20 0.1 1g
-let tv = -ac3.v(vfb) / ac3.v(inn)
-let iy = -vprobe#branch
-let ti = -iy / (iy + 1)
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac ugf_open when loop_db=0 fall=1
-meas ac phase_open find loop_deg when loop_db=0 fall=1
-let pm_open_deg = 180 + phase_open
-
-let pm_closed_deg = ac2.pm_closed_deg
-let pm_deg = min(pm_closed_deg, pm_open_deg)
-let gain_db = ac2.gain_closed_db
-let ugf_mhz = ac2.ugf_closed / 1e6
-let ugf_open_mhz = ugf_open / 1e6
-print pm_closed_deg pm_open_deg pm_deg gain_db ugf_mhz ugf_open_mhz
+* Middlebrook's double injection at inputs of 0.3, 0.8 and 1.3 V, switch closed then open
+* The voltage and current runs combine as T = (Tv Ti - 1) / (Tv + Ti + 2), so the loading on
+* both sides of the break is kept.
+set pm_deg = 360
+foreach level 1 0
+  alterparam swen_level = $level
+  reset
+  foreach input 0.3 0.8 1.3
+    alter vin dc = $input
+    alter @vprobe[acmag] = 1
+    alter @iprobe[acmag] = 0
+    ac dec 20 0.1 1g
+    let tv = -v(vfb) / v(inn)
+    set voltage_run = $curplot
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 1
+    ac dec 20 0.1 1g
+    let iy = -vprobe#branch
+    let ti = -iy / (iy + 1)
+    let loop = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180 / pi * cph(loop)
+    meas ac ugf when loop_db=0 fall=1
+    meas ac phase find loop_deg when loop_db=0 fall=1
+    meas ac gain_db find loop_db at=0.1
+    let margin = 180 + phase
+    let ugf_mhz = ugf / 1e6
+    echo "switch $level input $input V: margin $&margin deg, unity gain $&ugf_mhz MHz, DC gain $&gain_db dB"
+    if $&margin < $pm_deg
+      set pm_deg = "$&margin"
+    end
+    if $level = 1
+      if $input = 0.8
+        set gain_closed_db = "$&gain_db"
+        set ugf_closed_mhz = "$&ugf_mhz"
+      end
+    end
+  end
+end
+echo "pm_deg = $pm_deg"
+echo "gain_db = $gain_closed_db"
+echo "ugf_mhz = $ugf_closed_mhz"
 .endc
 .end

@@ -160,8 +160,8 @@ C {devices/lab_pin.sym} 280 1000 0 0 {name=l23_1 lab=VBN}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l23_2 lab=GN}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l23_3 lab=VSS}
 T {compensation} -100 1140 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=C1 model=cap_cmim w=38.3u l=38.3u m=1 spiceprefix=X}
-T {Miller capacitor, 2.2 pF for slew at slow bias} 40 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=C1 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+T {Miller capacitor, 3.0 pF, margin at 0.3 V input against slew at slow bias} 40 1200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1220 0 0 {name=l24_0 lab=VFB}
 C {devices/lab_pin.sym} 0 1280 0 0 {name=l24_1 lab=CZ}
 C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=R1 w=1u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -180,6 +180,41 @@ class PinCharge(unittest.TestCase):
             measure.step_charge(self.time, self.current, 0, 1e-6, 0.5e-6)
 
 
+class WhileReady(unittest.TestCase):
+    def setUp(self):
+        self.time = [step * 10e-9 for step in range(1001)]
+        self.target = 0.3 + 255 * LSB
+
+    def record(self, ready_at, errors):
+        """VOUT off by each (from, lsb) pair from that instant on, READY high from ready_at."""
+        vout, ready = [], []
+        for moment in self.time:
+            error = 0.0
+            for start, lsb in errors:
+                if moment >= start:
+                    error = lsb
+            vout.append(self.target + error * LSB)
+            ready.append(1.2 if moment >= ready_at else 0.0)
+        return vout, ready
+
+    def test_error_before_ready_is_ignored(self):
+        vout, ready = self.record(5e-6, [(0, 3.0), (4e-6, 0.2)])
+        worst, duration = measure.worst_while_high(self.time, vout, ready, 0.6, self.target)
+        self.assertAlmostEqual(worst / LSB, 0.2, delta=1e-6)
+        self.assertAlmostEqual(duration, 5e-6, delta=20e-9)
+
+    def test_early_ready_is_caught_in_both_orders(self):
+        for errors in ([(0, -2.0), (6e-6, 0.7)], [(0, 0.7), (6e-6, -2.0)]):
+            vout, ready = self.record(5e-6, errors)
+            worst, _ = measure.worst_while_high(self.time, vout, ready, 0.6, self.target)
+            self.assertAlmostEqual(worst / LSB, 2.0, delta=1e-6)
+
+    def test_ready_never_high_fails(self):
+        vout, ready = self.record(20e-6, [])
+        with self.assertRaises(measure.MeasureError):
+            measure.worst_while_high(self.time, vout, ready, 0.6, self.target)
+
+
 class CodeErrors(unittest.TestCase):
     def test_worst_of_two_codes_in_both_orders(self):
         rows = measure.read_waveform(CASES / "function_two_codes.txt", ["vout"])

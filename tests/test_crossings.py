@@ -1,0 +1,62 @@
+"""Tests of the crossings record"""
+
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import crossings  # noqa: E402
+
+MET = """settle fast_cold: settle_us=0.41, slew_rise_vus=6.2
+row settle, met on the schematic: 0.41 us (at most 2) at fast_cold
+Not a sign-off. Schematic of pulvid_buffer; runs in build/signoff/x
+"""
+MISSED = """stability sf_cold: pm_deg=48.1
+row stability, missed on the schematic: 48.1 deg (at least 50) at sf_cold
+"""
+STOPPED = """wake fast_cold: ngspice: Error: timestep too small; see build/signoff/x/run.log
+"""
+
+
+class Parse(unittest.TestCase):
+    def test_figures_and_met_row(self):
+        figures, rows, failure = crossings.parse("settle", "fast_cold", MET)
+        self.assertEqual(figures, {"settle_us": "0.41", "slew_rise_vus": "6.2"})
+        self.assertEqual(rows[0][:2], ("settle", "met on the schematic"))
+        self.assertIsNone(failure)
+
+    def test_missed_row_is_kept(self):
+        figures, rows, failure = crossings.parse("stability", "sf_cold", MISSED)
+        self.assertEqual(figures["pm_deg"], "48.1")
+        self.assertTrue(rows[0][1].startswith("missed"))
+
+    def test_stopped_run_is_a_failure(self):
+        figures, rows, failure = crossings.parse("wake", "fast_cold", STOPPED)
+        self.assertEqual(figures, {})
+        self.assertIn("timestep too small", failure)
+
+    def test_other_corner_is_not_taken(self):
+        figures, rows, failure = crossings.parse("settle", "sf_hot", MET)
+        self.assertEqual(figures, {})
+        self.assertEqual(failure, "no figures printed")
+
+    def test_empty_output_is_a_failure(self):
+        self.assertEqual(crossings.parse("settle", "fast_cold", "")[2], "no figures printed")
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(crossings.RecordError):
+            crossings.parse("settle", "fast_cold", "settle fast_cold: settle_us 0.41\n")
+
+
+class Table(unittest.TestCase):
+    def test_failure_and_figures_both_shown(self):
+        text = crossings.table([("settle", "fast_cold", {"settle_us": "0.41"}, [], None),
+                                ("wake", "fast_cold", {}, [], "timestep too small")])
+        self.assertIn("settle_us = 0.41", text)
+        self.assertIn("timestep too small", text)
+
+
+if __name__ == "__main__":
+    unittest.main()
