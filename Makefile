@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all xschem core seq layout picture test unit signoff rules clean
+.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes clean
 all: xschem core seq layout
 
 # netlist each leaf schematic
@@ -52,20 +52,52 @@ build/seq/pulvid_seq.spice: rtl/pulvid_seq.sv scripts/synth_seq.tcl scripts/synt
 	  $(STDCELL)/spice/sg13g2_stdcell.spice 40
 	mv build/seq/pulvid_seq.spice.new $@
 
-# measurement tests, then the whole sign-off of every configuration
-test: all unit signoff
+# measurement tests, the drawn core's own rule and gradient figures, then the whole sign-off of every configuration
+test: all unit core-rules signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
+# The configurations run side by side, so that the core's DRC and extraction overlap the macro's simulations.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# LU.b and wide-line spacing of the drawn core, and the INL that a linear gradient gives with its placement
+core-rules: layout
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$$PYTHON_EXE scripts/rule_check.py build/layout/pulvid_core.gds pulvid_core
+	$(PYTHON) scripts/gradient_inl.py build/layout/pulvid_core_units.txt
+
+# each block's shortest bench and the macro's settle, wake and linearity at the crossings, outside CI
+CROSSINGS := fast_cold,fast_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,typical_bcs,typical_wcs
+crossings: all
+	$(PYTHON) scripts/crossings.py signoff/crossings/crossings.toml doc/crossings.rst --jobs 6 \
+	  --title "Runs at the crossings" \
+	  --intro "Each block's shortest bench and the macro's settle, wake and linearity benches, run once at the crossings of the specification's ranges by make crossings, nominal devices, schematic blocks with the extracted core." \
+	  --runs lshift:$(CROSSINGS),shifter_sf,shifter_ss lshift_failsafe:$(CROSSINGS),shifter_sf,shifter_ss \
+	  lshift_down:$(CROSSINGS) decode:$(CROSSINGS) decode_gap:$(CROSSINGS) core:$(CROSSINGS) \
+	  startup:$(CROSSINGS) buffer_dc:$(CROSSINGS) buffer_settle:$(CROSSINGS) stability:$(CROSSINGS) seq:$(CROSSINGS) \
+	  settle:$(CROSSINGS) wake:$(CROSSINGS) linearity:$(CROSSINGS)
+
+# the mode changes at every corner, outside CI
+CORNERS := typical,slow_cold,slow_hot,fast_hot
+modes: all
+	$(PYTHON) scripts/crossings.py signoff/pulvid.toml doc/modes.rst --jobs 6 \
+	  --title "Mode changes at every corner" \
+	  --intro "The supplies benches at the four corners, run by make modes, nominal devices, schematic blocks with the extracted core. CI runs each at its worst corner only." \
+	  --runs supplies_modes:$(CORNERS) supplies_ramp:$(CORNERS) supplies_dvdd_absent:$(CORNERS)
 
 # measure LU.b and the wide-line spacing of a drawn layout
 rules:

@@ -53,7 +53,7 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 2.2e-05 0 5n
+tran 2n 2.2e-05 0 50n
 wrdata function.txt v(vout)
 
 * ready after wake-up, and still ready at the end

@@ -247,6 +247,11 @@ def post_function(folder, schedule, low, high):
         samples = [(float(instant), int(code)) for instant, code in (pair.split(":") for pair in schedule.split(","))]
     except ValueError:
         raise MeasureError(f"schedule {schedule!r} is not instant:code pairs") from None
+    lsb = (high - low) / CODES
+    for instant, code in samples:
+        vout = value_at(table["time"], table["vout"], instant)
+        print(f"vout_{code}_v = {vout:.6g}")
+        print(f"error_{code}_lsb = {(vout - low - code * lsb) / lsb:.6g}")
     print(f"max_error_lsb = {worst_code_error(table['time'], table['vout'], samples, low, high):.6g}")
 
 

@@ -48,7 +48,7 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .save v(vout) v(ready) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) @n.xdut.xana.xdac.xpath.xbias.xmn5.nsg13_hv_nmos[ids]
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-.tran 5n 15u 0 5n
+.tran 5n 15u 0 50n
 
 .control
 run

@@ -50,7 +50,7 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 26u 0 5n
+tran 2n 26u 0 50n
 wrdata ready.txt v(vout) v(ready) v(dvdd)
 
 * switch closes a full count after the pulse ends at 4.8 us

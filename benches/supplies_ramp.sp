@@ -53,7 +53,7 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 68u 0 5n
+tran 2n 68u 0 50n
 wrdata ready.txt v(vout) v(ready) v(dvdd)
 
 * AVDD when the bias reports good and when READY rises

@@ -36,10 +36,10 @@ XRD6 d6_src d6 0 rppd w=0.5u l=2u b=0 m=1
 XRD7 d7_src d7 0 rppd w=0.5u l=2u b=0 m=1
 
 * power-down held for 10 us after the supplies are up, then released at 11 us
-* The 4 MHz clock runs from 1 us to the end; its phase against the release is a parameter.
+* The 4 MHz clock starts 1 us ahead of the release; its phase against the release is a parameter.
 .param clk_phase=0
 VPD pd_src 0 PWL(0 0 1u {dvdd} 11u {dvdd} 11.001u 0)
-VCLK clk_src 0 PULSE(0 {dvdd} {1u + clk_phase} 1n 1n 124n 250n)
+VCLK clk_src 0 PULSE(0 {dvdd} {10u + clk_phase} 1n 1n 124n 250n)
 XRPD pd_src pd 0 rppd w=0.5u l=2u b=0 m=1
 XRCLK clk_src clk 0 rppd w=0.5u l=2u b=0 m=1
 
@@ -51,7 +51,7 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .save v(vout) v(ready) v(dvdd) v(xdut.swen) v(xdut.bgood_n) v(xdut.xana.xdac.xpath.vfb) i(vavdd) i(virefh) i(virefl)
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-.tran 2n 18u 0 5n
+.tran 2n 16.5u 0 50n
 
 .control
 set wr_singlescale
