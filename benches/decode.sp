@@ -1,57 +1,89 @@
-decoder walk through the codes of interest
+decoder outputs at every code, DC
 
-* supplies
+.include ../spice/pulvid_decode.spice
+
+* supply
 VAVDD avdd 0 {vdd}
-VDVDD dvdd 0 {dvdd}
-VMID vmid 0 0.8
 
-* code bits, 1 ns edges, new code every 200 ns from 100 ns
-VS0 src0 0 PWL(0 {dvdd} 100n {dvdd} 101n 0 300n 0 301n {dvdd} 700n {dvdd} 701n 0 900n 0 901n {dvdd} 1300n {dvdd} 1301n 0 1500n 0 1501n {dvdd} 1700n {dvdd} 1701n 0 1900n 0 1901n {dvdd})
-VS1 src1 0 PWL(0 {dvdd} 100n {dvdd} 101n 0 500n 0 501n {dvdd} 700n {dvdd} 701n 0 1100n 0 1101n {dvdd} 1300n {dvdd} 1301n 0 1700n 0 1701n {dvdd})
-VS2 src2 0 PWL(0 {dvdd} 100n {dvdd} 101n 0 500n 0 501n {dvdd} 700n {dvdd} 701n 0 1100n 0 1101n {dvdd} 1300n {dvdd} 1301n 0 1700n 0 1701n {dvdd})
-VS3 src3 0 PWL(0 {dvdd} 100n {dvdd} 101n 0 500n 0 501n {dvdd} 700n {dvdd} 701n 0 1100n 0 1101n {dvdd} 1300n {dvdd} 1301n 0 1700n 0 1701n {dvdd})
-VS4 src4 0 PWL(0 {dvdd} 100n {dvdd} 101n 0 700n 0 701n {dvdd} 1300n {dvdd} 1301n 0 1700n 0 1701n {dvdd})
-VS5 src5 0 PWL(0 {dvdd} 100n {dvdd} 101n 0 1100n 0 1101n {dvdd} 1300n {dvdd} 1301n 0 1700n 0 1701n {dvdd})
-VS6 src6 0 PWL(0 {dvdd} 100n {dvdd} 101n 0 1100n 0 1101n {dvdd} 1300n {dvdd} 1301n 0 1700n 0 1701n {dvdd})
-VS7 src7 0 PWL(0 {dvdd} 100n {dvdd} 101n 0 1300n 0 1301n {dvdd})
+* sweep node, one volt a code
+VCODE code 0 0
 
-* source resistance
-XRS0 src0 in0 0 rppd w=0.5u l=2u m=1 b=0
-XRS1 src1 in1 0 rppd w=0.5u l=2u m=1 b=0
-XRS2 src2 in2 0 rppd w=0.5u l=2u m=1 b=0
-XRS3 src3 in3 0 rppd w=0.5u l=2u m=1 b=0
-XRS4 src4 in4 0 rppd w=0.5u l=2u m=1 b=0
-XRS5 src5 in5 0 rppd w=0.5u l=2u m=1 b=0
-XRS6 src6 in6 0 rppd w=0.5u l=2u m=1 b=0
-XRS7 src7 in7 0 rppd w=0.5u l=2u m=1 b=0
+* code bits at whole sweep values, typed out by benches/decode_check.py sweep
+BD0 d0_src 0 V = {vdd} * pwl(v(code), 0, 0, 1, 1, 2, 0, 3, 1, 4, 0, 5, 1, 6, 0, 7, 1, 8, 0, 9, 1, 10, 0, 11, 1, 12, 0, 13, 1, 14, 0, 15, 1,
++ 16, 0, 17, 1, 18, 0, 19, 1, 20, 0, 21, 1, 22, 0, 23, 1, 24, 0, 25, 1, 26, 0, 27, 1, 28, 0, 29, 1, 30, 0, 31, 1,
++ 32, 0, 33, 1, 34, 0, 35, 1, 36, 0, 37, 1, 38, 0, 39, 1, 40, 0, 41, 1, 42, 0, 43, 1, 44, 0, 45, 1, 46, 0, 47, 1,
++ 48, 0, 49, 1, 50, 0, 51, 1, 52, 0, 53, 1, 54, 0, 55, 1, 56, 0, 57, 1, 58, 0, 59, 1, 60, 0, 61, 1, 62, 0, 63, 1,
++ 64, 0, 65, 1, 66, 0, 67, 1, 68, 0, 69, 1, 70, 0, 71, 1, 72, 0, 73, 1, 74, 0, 75, 1, 76, 0, 77, 1, 78, 0, 79, 1,
++ 80, 0, 81, 1, 82, 0, 83, 1, 84, 0, 85, 1, 86, 0, 87, 1, 88, 0, 89, 1, 90, 0, 91, 1, 92, 0, 93, 1, 94, 0, 95, 1,
++ 96, 0, 97, 1, 98, 0, 99, 1, 100, 0, 101, 1, 102, 0, 103, 1, 104, 0, 105, 1, 106, 0, 107, 1, 108, 0, 109, 1, 110, 0, 111, 1,
++ 112, 0, 113, 1, 114, 0, 115, 1, 116, 0, 117, 1, 118, 0, 119, 1, 120, 0, 121, 1, 122, 0, 123, 1, 124, 0, 125, 1, 126, 0, 127, 1,
++ 128, 0, 129, 1, 130, 0, 131, 1, 132, 0, 133, 1, 134, 0, 135, 1, 136, 0, 137, 1, 138, 0, 139, 1, 140, 0, 141, 1, 142, 0, 143, 1,
++ 144, 0, 145, 1, 146, 0, 147, 1, 148, 0, 149, 1, 150, 0, 151, 1, 152, 0, 153, 1, 154, 0, 155, 1, 156, 0, 157, 1, 158, 0, 159, 1,
++ 160, 0, 161, 1, 162, 0, 163, 1, 164, 0, 165, 1, 166, 0, 167, 1, 168, 0, 169, 1, 170, 0, 171, 1, 172, 0, 173, 1, 174, 0, 175, 1,
++ 176, 0, 177, 1, 178, 0, 179, 1, 180, 0, 181, 1, 182, 0, 183, 1, 184, 0, 185, 1, 186, 0, 187, 1, 188, 0, 189, 1, 190, 0, 191, 1,
++ 192, 0, 193, 1, 194, 0, 195, 1, 196, 0, 197, 1, 198, 0, 199, 1, 200, 0, 201, 1, 202, 0, 203, 1, 204, 0, 205, 1, 206, 0, 207, 1,
++ 208, 0, 209, 1, 210, 0, 211, 1, 212, 0, 213, 1, 214, 0, 215, 1, 216, 0, 217, 1, 218, 0, 219, 1, 220, 0, 221, 1, 222, 0, 223, 1,
++ 224, 0, 225, 1, 226, 0, 227, 1, 228, 0, 229, 1, 230, 0, 231, 1, 232, 0, 233, 1, 234, 0, 235, 1, 236, 0, 237, 1, 238, 0, 239, 1,
++ 240, 0, 241, 1, 242, 0, 243, 1, 244, 0, 245, 1, 246, 0, 247, 1, 248, 0, 249, 1, 250, 0, 251, 1, 252, 0, 253, 1, 254, 0, 255, 1)
+BDB0 db0_src 0 V = {vdd} - v(d0_src)
+BD1 d1_src 0 V = {vdd} * pwl(v(code), 0, 0, 1, 0, 2, 1, 3, 1, 4, 0, 5, 0, 6, 1, 7, 1, 8, 0, 9, 0, 10, 1, 11, 1, 12, 0, 13, 0, 14, 1, 15, 1,
++ 16, 0, 17, 0, 18, 1, 19, 1, 20, 0, 21, 0, 22, 1, 23, 1, 24, 0, 25, 0, 26, 1, 27, 1, 28, 0, 29, 0, 30, 1, 31, 1,
++ 32, 0, 33, 0, 34, 1, 35, 1, 36, 0, 37, 0, 38, 1, 39, 1, 40, 0, 41, 0, 42, 1, 43, 1, 44, 0, 45, 0, 46, 1, 47, 1,
++ 48, 0, 49, 0, 50, 1, 51, 1, 52, 0, 53, 0, 54, 1, 55, 1, 56, 0, 57, 0, 58, 1, 59, 1, 60, 0, 61, 0, 62, 1, 63, 1,
++ 64, 0, 65, 0, 66, 1, 67, 1, 68, 0, 69, 0, 70, 1, 71, 1, 72, 0, 73, 0, 74, 1, 75, 1, 76, 0, 77, 0, 78, 1, 79, 1,
++ 80, 0, 81, 0, 82, 1, 83, 1, 84, 0, 85, 0, 86, 1, 87, 1, 88, 0, 89, 0, 90, 1, 91, 1, 92, 0, 93, 0, 94, 1, 95, 1,
++ 96, 0, 97, 0, 98, 1, 99, 1, 100, 0, 101, 0, 102, 1, 103, 1, 104, 0, 105, 0, 106, 1, 107, 1, 108, 0, 109, 0, 110, 1, 111, 1,
++ 112, 0, 113, 0, 114, 1, 115, 1, 116, 0, 117, 0, 118, 1, 119, 1, 120, 0, 121, 0, 122, 1, 123, 1, 124, 0, 125, 0, 126, 1, 127, 1,
++ 128, 0, 129, 0, 130, 1, 131, 1, 132, 0, 133, 0, 134, 1, 135, 1, 136, 0, 137, 0, 138, 1, 139, 1, 140, 0, 141, 0, 142, 1, 143, 1,
++ 144, 0, 145, 0, 146, 1, 147, 1, 148, 0, 149, 0, 150, 1, 151, 1, 152, 0, 153, 0, 154, 1, 155, 1, 156, 0, 157, 0, 158, 1, 159, 1,
++ 160, 0, 161, 0, 162, 1, 163, 1, 164, 0, 165, 0, 166, 1, 167, 1, 168, 0, 169, 0, 170, 1, 171, 1, 172, 0, 173, 0, 174, 1, 175, 1,
++ 176, 0, 177, 0, 178, 1, 179, 1, 180, 0, 181, 0, 182, 1, 183, 1, 184, 0, 185, 0, 186, 1, 187, 1, 188, 0, 189, 0, 190, 1, 191, 1,
++ 192, 0, 193, 0, 194, 1, 195, 1, 196, 0, 197, 0, 198, 1, 199, 1, 200, 0, 201, 0, 202, 1, 203, 1, 204, 0, 205, 0, 206, 1, 207, 1,
++ 208, 0, 209, 0, 210, 1, 211, 1, 212, 0, 213, 0, 214, 1, 215, 1, 216, 0, 217, 0, 218, 1, 219, 1, 220, 0, 221, 0, 222, 1, 223, 1,
++ 224, 0, 225, 0, 226, 1, 227, 1, 228, 0, 229, 0, 230, 1, 231, 1, 232, 0, 233, 0, 234, 1, 235, 1, 236, 0, 237, 0, 238, 1, 239, 1,
++ 240, 0, 241, 0, 242, 1, 243, 1, 244, 0, 245, 0, 246, 1, 247, 1, 248, 0, 249, 0, 250, 1, 251, 1, 252, 0, 253, 0, 254, 1, 255, 1)
+BDB1 db1_src 0 V = {vdd} - v(d1_src)
+BD2 d2_src 0 V = {vdd} * pwl(v(code), 0, 0, 3, 0, 4, 1, 7, 1, 8, 0, 11, 0, 12, 1, 15, 1, 16, 0, 19, 0, 20, 1, 23, 1, 24, 0, 27, 0, 28, 1, 31, 1,
++ 32, 0, 35, 0, 36, 1, 39, 1, 40, 0, 43, 0, 44, 1, 47, 1, 48, 0, 51, 0, 52, 1, 55, 1, 56, 0, 59, 0, 60, 1, 63, 1,
++ 64, 0, 67, 0, 68, 1, 71, 1, 72, 0, 75, 0, 76, 1, 79, 1, 80, 0, 83, 0, 84, 1, 87, 1, 88, 0, 91, 0, 92, 1, 95, 1,
++ 96, 0, 99, 0, 100, 1, 103, 1, 104, 0, 107, 0, 108, 1, 111, 1, 112, 0, 115, 0, 116, 1, 119, 1, 120, 0, 123, 0, 124, 1, 127, 1,
++ 128, 0, 131, 0, 132, 1, 135, 1, 136, 0, 139, 0, 140, 1, 143, 1, 144, 0, 147, 0, 148, 1, 151, 1, 152, 0, 155, 0, 156, 1, 159, 1,
++ 160, 0, 163, 0, 164, 1, 167, 1, 168, 0, 171, 0, 172, 1, 175, 1, 176, 0, 179, 0, 180, 1, 183, 1, 184, 0, 187, 0, 188, 1, 191, 1,
++ 192, 0, 195, 0, 196, 1, 199, 1, 200, 0, 203, 0, 204, 1, 207, 1, 208, 0, 211, 0, 212, 1, 215, 1, 216, 0, 219, 0, 220, 1, 223, 1,
++ 224, 0, 227, 0, 228, 1, 231, 1, 232, 0, 235, 0, 236, 1, 239, 1, 240, 0, 243, 0, 244, 1, 247, 1, 248, 0, 251, 0, 252, 1, 255, 1)
+BDB2 db2_src 0 V = {vdd} - v(d2_src)
+BD3 d3_src 0 V = {vdd} * pwl(v(code), 0, 0, 7, 0, 8, 1, 15, 1, 16, 0, 23, 0, 24, 1, 31, 1, 32, 0, 39, 0, 40, 1, 47, 1, 48, 0, 55, 0, 56, 1, 63, 1,
++ 64, 0, 71, 0, 72, 1, 79, 1, 80, 0, 87, 0, 88, 1, 95, 1, 96, 0, 103, 0, 104, 1, 111, 1, 112, 0, 119, 0, 120, 1, 127, 1,
++ 128, 0, 135, 0, 136, 1, 143, 1, 144, 0, 151, 0, 152, 1, 159, 1, 160, 0, 167, 0, 168, 1, 175, 1, 176, 0, 183, 0, 184, 1, 191, 1,
++ 192, 0, 199, 0, 200, 1, 207, 1, 208, 0, 215, 0, 216, 1, 223, 1, 224, 0, 231, 0, 232, 1, 239, 1, 240, 0, 247, 0, 248, 1, 255, 1)
+BDB3 db3_src 0 V = {vdd} - v(d3_src)
+BD4 d4_src 0 V = {vdd} * pwl(v(code), 0, 0, 15, 0, 16, 1, 31, 1, 32, 0, 47, 0, 48, 1, 63, 1, 64, 0, 79, 0, 80, 1, 95, 1, 96, 0, 111, 0, 112, 1, 127, 1,
++ 128, 0, 143, 0, 144, 1, 159, 1, 160, 0, 175, 0, 176, 1, 191, 1, 192, 0, 207, 0, 208, 1, 223, 1, 224, 0, 239, 0, 240, 1, 255, 1)
+BDB4 db4_src 0 V = {vdd} - v(d4_src)
+BD5 d5_src 0 V = {vdd} * pwl(v(code), 0, 0, 31, 0, 32, 1, 63, 1, 64, 0, 95, 0, 96, 1, 127, 1, 128, 0, 159, 0, 160, 1, 191, 1, 192, 0, 223, 0, 224, 1, 255, 1)
+BDB5 db5_src 0 V = {vdd} - v(d5_src)
+BD6 d6_src 0 V = {vdd} * pwl(v(code), 0, 0, 63, 0, 64, 1, 127, 1, 128, 0, 191, 0, 192, 1, 255, 1)
+BDB6 db6_src 0 V = {vdd} - v(d6_src)
+BD7 d7_src 0 V = {vdd} * pwl(v(code), 0, 0, 127, 0, 128, 1, 255, 1)
+BDB7 db7_src 0 V = {vdd} - v(d7_src)
 
-* level shifters
-XS0 in0 d0 db0 dvdd avdd 0 pulvid_lshift_fs
-XS1 in1 d1 db1 dvdd avdd 0 pulvid_lshift_fs
-XS2 in2 d2 db2 dvdd avdd 0 pulvid_lshift_fs
-XS3 in3 d3 db3 dvdd avdd 0 pulvid_lshift_fs
-XS4 in4 d4 db4 dvdd avdd 0 pulvid_lshift_fs
-XS5 in5 d5 db5 dvdd avdd 0 pulvid_lshift_fs
-XS6 in6 d6 db6 dvdd avdd 0 pulvid_lshift_fs
-XS7 in7 d7 db7 dvdd avdd 0 pulvid_lshift_fs
-
-* shifter to decoder wires
-XWD0 d0 0 cparasitic C=10f
-XWDB0 db0 0 cparasitic C=10f
-XWD1 d1 0 cparasitic C=10f
-XWDB1 db1 0 cparasitic C=10f
-XWD2 d2 0 cparasitic C=10f
-XWDB2 db2 0 cparasitic C=10f
-XWD3 d3 0 cparasitic C=10f
-XWDB3 db3 0 cparasitic C=10f
-XWD4 d4 0 cparasitic C=10f
-XWDB4 db4 0 cparasitic C=10f
-XWD5 d5 0 cparasitic C=10f
-XWDB5 db5 0 cparasitic C=10f
-XWD6 d6 0 cparasitic C=10f
-XWDB6 db6 0 cparasitic C=10f
-XWD7 d7 0 cparasitic C=10f
-XWDB7 db7 0 cparasitic C=10f
+* D and DB at AVDD level through 1.2 kohm, as the shifters drive them
+XRD0 d0_src d0 0 rppd w=0.5u l=2u b=0 m=1
+XRDB0 db0_src db0 0 rppd w=0.5u l=2u b=0 m=1
+XRD1 d1_src d1 0 rppd w=0.5u l=2u b=0 m=1
+XRDB1 db1_src db1 0 rppd w=0.5u l=2u b=0 m=1
+XRD2 d2_src d2 0 rppd w=0.5u l=2u b=0 m=1
+XRDB2 db2_src db2 0 rppd w=0.5u l=2u b=0 m=1
+XRD3 d3_src d3 0 rppd w=0.5u l=2u b=0 m=1
+XRDB3 db3_src db3 0 rppd w=0.5u l=2u b=0 m=1
+XRD4 d4_src d4 0 rppd w=0.5u l=2u b=0 m=1
+XRDB4 db4_src db4 0 rppd w=0.5u l=2u b=0 m=1
+XRD5 d5_src d5 0 rppd w=0.5u l=2u b=0 m=1
+XRDB5 db5_src db5 0 rppd w=0.5u l=2u b=0 m=1
+XRD6 d6_src d6 0 rppd w=0.5u l=2u b=0 m=1
+XRDB6 db6_src db6 0 rppd w=0.5u l=2u b=0 m=1
+XRD7 d7_src d7 0 rppd w=0.5u l=2u b=0 m=1
+XRDB7 db7_src db7 0 rppd w=0.5u l=2u b=0 m=1
 
 * decoder
 XDEC d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 row0 row1 row2 row3 row4 row5 row6 row7
@@ -60,167 +92,18 @@ XDEC d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 row0 row1 row2 row3
 + col9 col10 col11 col12 col13 col14 col15 colb0 colb1 colb2 colb3 colb4 colb5 colb6 colb7 colb8
 + colb9 colb10 colb11 colb12 colb13 colb14 colb15 avdd 0 pulvid_decode
 
-* one matrix row, 16 switch gates and the line wire
-.subckt rowload EN ENB AVDD VSS VMID
-XT0 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT1 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT2 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT3 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT4 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT5 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT6 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT7 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT8 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT9 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT10 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT11 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT12 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT13 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT14 VMID VMID EN ENB AVDD VSS pulvid_tg
-XT15 VMID VMID EN ENB AVDD VSS pulvid_tg
-XWEN EN VSS cparasitic C=30f
-XWENB ENB VSS cparasitic C=30f
-.ends rowload
-
-* matrix loads
-XLR0 row0 rowb0 avdd 0 vmid rowload
-XLR1 row1 rowb1 avdd 0 vmid rowload
-XLR2 row2 rowb2 avdd 0 vmid rowload
-XLR3 row3 rowb3 avdd 0 vmid rowload
-XLR4 row4 rowb4 avdd 0 vmid rowload
-XLR5 row5 rowb5 avdd 0 vmid rowload
-XLR6 row6 rowb6 avdd 0 vmid rowload
-XLR7 row7 rowb7 avdd 0 vmid rowload
-XLR8 row8 rowb8 avdd 0 vmid rowload
-XLR9 row9 rowb9 avdd 0 vmid rowload
-XLR10 row10 rowb10 avdd 0 vmid rowload
-XLR11 row11 rowb11 avdd 0 vmid rowload
-XLR12 row12 rowb12 avdd 0 vmid rowload
-XLR13 row13 rowb13 avdd 0 vmid rowload
-XLR14 row14 rowb14 avdd 0 vmid rowload
-XLR15 row15 rowb15 avdd 0 vmid rowload
-XLC0 vmid vmid col0 colb0 avdd 0 pulvid_tg
-XWC0 col0 0 cparasitic C=30f
-XWCB0 colb0 0 cparasitic C=30f
-XLC1 vmid vmid col1 colb1 avdd 0 pulvid_tg
-XWC1 col1 0 cparasitic C=30f
-XWCB1 colb1 0 cparasitic C=30f
-XLC2 vmid vmid col2 colb2 avdd 0 pulvid_tg
-XWC2 col2 0 cparasitic C=30f
-XWCB2 colb2 0 cparasitic C=30f
-XLC3 vmid vmid col3 colb3 avdd 0 pulvid_tg
-XWC3 col3 0 cparasitic C=30f
-XWCB3 colb3 0 cparasitic C=30f
-XLC4 vmid vmid col4 colb4 avdd 0 pulvid_tg
-XWC4 col4 0 cparasitic C=30f
-XWCB4 colb4 0 cparasitic C=30f
-XLC5 vmid vmid col5 colb5 avdd 0 pulvid_tg
-XWC5 col5 0 cparasitic C=30f
-XWCB5 colb5 0 cparasitic C=30f
-XLC6 vmid vmid col6 colb6 avdd 0 pulvid_tg
-XWC6 col6 0 cparasitic C=30f
-XWCB6 colb6 0 cparasitic C=30f
-XLC7 vmid vmid col7 colb7 avdd 0 pulvid_tg
-XWC7 col7 0 cparasitic C=30f
-XWCB7 colb7 0 cparasitic C=30f
-XLC8 vmid vmid col8 colb8 avdd 0 pulvid_tg
-XWC8 col8 0 cparasitic C=30f
-XWCB8 colb8 0 cparasitic C=30f
-XLC9 vmid vmid col9 colb9 avdd 0 pulvid_tg
-XWC9 col9 0 cparasitic C=30f
-XWCB9 colb9 0 cparasitic C=30f
-XLC10 vmid vmid col10 colb10 avdd 0 pulvid_tg
-XWC10 col10 0 cparasitic C=30f
-XWCB10 colb10 0 cparasitic C=30f
-XLC11 vmid vmid col11 colb11 avdd 0 pulvid_tg
-XWC11 col11 0 cparasitic C=30f
-XWCB11 colb11 0 cparasitic C=30f
-XLC12 vmid vmid col12 colb12 avdd 0 pulvid_tg
-XWC12 col12 0 cparasitic C=30f
-XWCB12 colb12 0 cparasitic C=30f
-XLC13 vmid vmid col13 colb13 avdd 0 pulvid_tg
-XWC13 col13 0 cparasitic C=30f
-XWCB13 colb13 0 cparasitic C=30f
-XLC14 vmid vmid col14 colb14 avdd 0 pulvid_tg
-XWC14 col14 0 cparasitic C=30f
-XWCB14 colb14 0 cparasitic C=30f
-XLC15 vmid vmid col15 colb15 avdd 0 pulvid_tg
-XWC15 col15 0 cparasitic C=30f
-XWCB15 colb15 0 cparasitic C=30f
-
-.tran 0.1n 2.1u 0 0.5n
+.options klu
 
 .control
-run
-let vsupply = v(avdd)[0]
-let vhalf = vsupply / 2
-compose codes values 0 1 15 16 17 127 128 129 254 255
-let errors = 0
-let worst_decode = 0
-let worst_shift = 0
-let worst_path = 0
-let k = 0
-
-* one window per code
-while k < 10
-  let edge = 100.5e-9 + 200e-9 * k
-  let finish = edge + 199e-9
-  let window = (time ge edge) and (time lt finish)
-  let tail = (time ge finish - 20e-9) and (time lt finish)
-  let code = codes[k]
-  let row = floor(code / 16)
-  let low = code - 16 * row
-  let fold = row % 2
-  let col = low + fold * (15 - 2 * low)
-
-  * shifter outputs against the code bits
-  let bad_in = 0 * time
-  foreach b 0 1 2 3 4 5 6 7
-    let bit = floor(code / 2 ^ $b) % 2
-    let bad_in = bad_in + ((v(d$b) gt vhalf) ne bit) + ((v(db$b) gt vhalf) eq bit)
-  end
-
-  * decoder outputs against the one-hot pattern
-  let bad_out = 0 * time
-  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let want_row = ($i eq row)
-    let want_col = ($i eq col)
-    let miss = ((v(row$i) gt vhalf) ne want_row) + ((v(rowb$i) gt vhalf) eq want_row)
-    let miss = miss + ((v(col$i) gt vhalf) ne want_col) + ((v(colb$i) gt vhalf) eq want_col)
-    let bad_out = bad_out + miss
-    let errors = errors + vecmax(miss * tail)
-    let weak = (v(row$i) gt 0.1 * vsupply) and (v(row$i) lt 0.9 * vsupply)
-    let weak = weak + ((v(col$i) gt 0.1 * vsupply) and (v(col$i) lt 0.9 * vsupply))
-    let errors = errors + vecmax(weak * tail)
-  end
-
-  * last wrong instant in the window
-  let shift_done = vecmax((bad_in gt 0) * window * time)
-  let decode_done = vecmax((bad_out gt 0) * window * time)
-  let shift_ns = 1e9 * (shift_done - edge) * (shift_done gt 0)
-  let path_ns = 1e9 * (decode_done - edge) * (decode_done gt 0)
-  let decode_ns = 1e9 * (decode_done - shift_done) * (decode_done gt 0)
-  if shift_ns > worst_shift
-    let worst_shift = shift_ns
-  end
-  if path_ns > worst_path
-    let worst_path = path_ns
-  end
-  if decode_ns > worst_decode
-    let worst_decode = decode_ns
-  end
-  echo "code $&code row $&row column $&col settles $&path_ns ns"
-  let k = k + 1
-end
-
-echo "decode_delay_ns = $&worst_decode"
-echo "shift_delay_ns = $&worst_shift"
-echo "path_delay_ns = $&worst_path"
-echo "decode_errors = $&errors"
-
-* idle current after the last code
-meas tran idle avg i(VAVDD) from=2.0u to=2.1u
-let idle_na = -1e9 * idle
-echo "idle_avdd_na = $&idle_na"
+* every code in turn, a whole code a step
+set wr_singlescale
+set wr_vecnames
+dc VCODE 0 255 1
+wrdata decode.txt v(avdd) v(row0) v(row1) v(row2) v(row3) v(row4) v(row5) v(row6) v(row7) v(row8) v(row9)
++ v(row10) v(row11) v(row12) v(row13) v(row14) v(row15) v(rowb0) v(rowb1) v(rowb2) v(rowb3) v(rowb4) v(rowb5)
++ v(rowb6) v(rowb7) v(rowb8) v(rowb9) v(rowb10) v(rowb11) v(rowb12) v(rowb13) v(rowb14) v(rowb15) v(col0)
++ v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(col8) v(col9) v(col10) v(col11) v(col12) v(col13)
++ v(col14) v(col15) v(colb0) v(colb1) v(colb2) v(colb3) v(colb4) v(colb5) v(colb6) v(colb7) v(colb8) v(colb9)
++ v(colb10) v(colb11) v(colb12) v(colb13) v(colb14) v(colb15)
 .endc
 .end

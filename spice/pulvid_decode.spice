@@ -33,28 +33,32 @@ XF3E DB3 DB4 F3E AVDD VSS pulvid_nand2
 XF3F F3D F3E EB3 AVDD VSS pulvid_nand2
 
 * row predecode, low pair D5 D4
-XRL0 D5 D4 RL0 AVDD VSS pulvid_nor2
-XRL1 D5 DB4 RL1 AVDD VSS pulvid_nor2
-XRL2 DB5 D4 RL2 AVDD VSS pulvid_nor2
-XRL3 DB5 DB4 RL3 AVDD VSS pulvid_nor2
+* The predecode gates fall fast and rise 5 to 14 ns late. An old select releases its switches within two
+* gate delays of a code change and a new one turns them on only after the slow rise, so the old row and
+* column break before the new ones make. This holds while D and DB are never low together for long, and
+* the shifters hold both high while a bit changes.
+XRL0 D5 D4 RL0 AVDD VSS pulvid_predecode
+XRL1 D5 DB4 RL1 AVDD VSS pulvid_predecode
+XRL2 DB5 D4 RL2 AVDD VSS pulvid_predecode
+XRL3 DB5 DB4 RL3 AVDD VSS pulvid_predecode
 
 * row predecode, high pair D7 D6
-XRH0 D7 D6 RH0 AVDD VSS pulvid_nor2
-XRH1 D7 DB6 RH1 AVDD VSS pulvid_nor2
-XRH2 DB7 D6 RH2 AVDD VSS pulvid_nor2
-XRH3 DB7 DB6 RH3 AVDD VSS pulvid_nor2
+XRH0 D7 D6 RH0 AVDD VSS pulvid_predecode
+XRH1 D7 DB6 RH1 AVDD VSS pulvid_predecode
+XRH2 DB7 D6 RH2 AVDD VSS pulvid_predecode
+XRH3 DB7 DB6 RH3 AVDD VSS pulvid_predecode
 
 * column predecode, low pair
-XCL0 E1 E0 CL0 AVDD VSS pulvid_nor2
-XCL1 E1 EB0 CL1 AVDD VSS pulvid_nor2
-XCL2 EB1 E0 CL2 AVDD VSS pulvid_nor2
-XCL3 EB1 EB0 CL3 AVDD VSS pulvid_nor2
+XCL0 E1 E0 CL0 AVDD VSS pulvid_predecode
+XCL1 E1 EB0 CL1 AVDD VSS pulvid_predecode
+XCL2 EB1 E0 CL2 AVDD VSS pulvid_predecode
+XCL3 EB1 EB0 CL3 AVDD VSS pulvid_predecode
 
 * column predecode, high pair
-XCH0 E3 E2 CH0 AVDD VSS pulvid_nor2
-XCH1 E3 EB2 CH1 AVDD VSS pulvid_nor2
-XCH2 EB3 E2 CH2 AVDD VSS pulvid_nor2
-XCH3 EB3 EB2 CH3 AVDD VSS pulvid_nor2
+XCH0 E3 E2 CH0 AVDD VSS pulvid_predecode
+XCH1 E3 EB2 CH1 AVDD VSS pulvid_predecode
+XCH2 EB3 E2 CH2 AVDD VSS pulvid_predecode
+XCH3 EB3 EB2 CH3 AVDD VSS pulvid_predecode
 
 * row drivers
 XR0N RL0 RH0 ROWB0 AVDD VSS pulvid_nand2
