@@ -14,7 +14,7 @@ VREFL refl_src 0 PWL(0 0 1u 0.3)
 XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
-* codes through 1.2 kohm drivers
+* codes from kit buffers on DVDD, as the chip's logic drives them
 * code schedule 0:0,8.5e-06:1,9.4e-06:15,1.03e-05:16,1.12e-05:17,1.21e-05:63,1.3e-05:64,1.39e-05:127,1.48e-05:128,1.57e-05:129,1.66e-05:191,1.75e-05:200,1.84e-05:239,1.93e-05:240,2.02e-05:254,2.11e-05:255 --ramp 1e-06, typed out by benches/code_pwl.py
 VD0 d0_src 0 PWL(0 0 1e-06 0 8.5e-06 0 8.501e-06 {dvdd} 1.03e-05 {dvdd} 1.0301e-05 0 1.12e-05 0 1.1201e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.57e-05 0 1.5701e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd} 1.93e-05 {dvdd} 1.9301e-05 0 2.11e-05 0 2.1101e-05 {dvdd})
 VD1 d1_src 0 PWL(0 0 1e-06 0 9.4e-06 0 9.401e-06 {dvdd} 1.03e-05 {dvdd} 1.0301e-05 0 1.21e-05 0 1.2101e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd} 1.93e-05 {dvdd} 1.9301e-05 0 2.02e-05 0 2.0201e-05 {dvdd})
@@ -24,22 +24,22 @@ VD4 d4_src 0 PWL(0 0 1e-06 0 1.03e-05 0 1.0301e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e
 VD5 d5_src 0 PWL(0 0 1e-06 0 1.21e-05 0 1.2101e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd})
 VD6 d6_src 0 PWL(0 0 1e-06 0 1.3e-05 0 1.3001e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.75e-05 0 1.7501e-05 {dvdd})
 VD7 d7_src 0 PWL(0 0 1e-06 0 1.48e-05 0 1.4801e-05 {dvdd})
-XRD0 d0_src d0 0 rppd w=0.5u l=2u b=0 m=1
-XRD1 d1_src d1 0 rppd w=0.5u l=2u b=0 m=1
-XRD2 d2_src d2 0 rppd w=0.5u l=2u b=0 m=1
-XRD3 d3_src d3 0 rppd w=0.5u l=2u b=0 m=1
-XRD4 d4_src d4 0 rppd w=0.5u l=2u b=0 m=1
-XRD5 d5_src d5 0 rppd w=0.5u l=2u b=0 m=1
-XRD6 d6_src d6 0 rppd w=0.5u l=2u b=0 m=1
-XRD7 d7_src d7 0 rppd w=0.5u l=2u b=0 m=1
+XBD0 d0 d0_src dvdd 0 sg13g2_buf_2
+XBD1 d1 d1_src dvdd 0 sg13g2_buf_2
+XBD2 d2 d2_src dvdd 0 sg13g2_buf_2
+XBD3 d3 d3_src dvdd 0 sg13g2_buf_2
+XBD4 d4 d4_src dvdd 0 sg13g2_buf_2
+XBD5 d5 d5_src dvdd 0 sg13g2_buf_2
+XBD6 d6 d6_src dvdd 0 sg13g2_buf_2
+XBD7 d7 d7_src dvdd 0 sg13g2_buf_2
 
 * power-down released at 3 us, 4 MHz clock through the wake-up
 * The clock stops low at 8.5 us, after READY, to keep the run short. The sequencer
 * holds its state without it, and a running clock does not reach VOUT in this netlist.
 VPD pd_src 0 PWL(0 0 1u {dvdd} 3u {dvdd} 3.001u 0)
 VCLK clk_src 0 PULSE(0 {dvdd} 2.5u 1n 1n 124n 250n 24)
-XRPD pd_src pd 0 rppd w=0.5u l=2u b=0 m=1
-XRCLK clk_src clk 0 rppd w=0.5u l=2u b=0 m=1
+XBPD pd pd_src dvdd 0 sg13g2_buf_2
+XBCLK clk clk_src dvdd 0 sg13g2_buf_2
 
 XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd clk vout ready pulvid
 
@@ -53,7 +53,7 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 2.2e-05 0 50n
+tran 2n 2.2e-05 0 20n
 wrdata function.txt v(vout)
 
 * ready after wake-up, and still ready at the end
