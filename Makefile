@@ -96,8 +96,9 @@ CORNERS := typical,slow_cold,slow_hot,fast_hot
 modes: all
 	$(PYTHON) scripts/crossings.py signoff/pulvid.toml doc/modes.rst --jobs 6 \
 	  --title "Mode changes at every corner" \
-	  --intro "The supplies benches at the four corners, run by make modes, nominal devices, schematic blocks with the extracted core. CI runs each at its worst corner only." \
-	  --runs supplies_modes:$(CORNERS) supplies_ramp:$(CORNERS) supplies_dvdd_absent:$(CORNERS)
+	  --intro "The supplies benches at the four corners and the wake-up at four clock phases against the release of PD at slow_cold, run by make modes, nominal devices, schematic blocks with the extracted core. CI runs each supplies bench at its worst corner only." \
+	  --runs supplies_modes:$(CORNERS) supplies_ramp:$(CORNERS) supplies_dvdd_absent:$(CORNERS) \
+	  wake:slow_cold@clk_phase=0,62.5n,125n,187.5n
 
 # measure LU.b and the wide-line spacing of a drawn layout
 rules:

@@ -118,7 +118,7 @@ XCORE vrefh vrefl tap row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 ro
 * A looser tolerance than the other benches, for a third less run time. At typical it moved the least
 * gap by 0.05 ns. With trtol 25 as well the slow_cold run stopped at a time step too small.
 .options klu reltol=3e-4
-.tran 0.1n 2.4u 0 2n
+.tran 0.1n 2.4u 0 5n
 
 .control
 run

@@ -2,28 +2,28 @@ pulvid function at 16 codes
 
 .include ../spice/pulvid.spice
 
-* supplies and references, ramped up in 1 us so that the run starts from rest
-VAVDD avdd 0 PWL(0 0 1u {vdd})
+* DVDD up in 1 us, then AVDD and the references, so that the run starts from rest
+VAVDD avdd 0 PWL(0 0 1u 0 2u {vdd})
 VDVDD dvdd 0 PWL(0 0 1u {dvdd})
 
 * references through their source impedance, about 54 ohm, and 5 pF at each pin
-VREFH refh_src 0 PWL(0 0 1u 1.3)
+VREFH refh_src 0 PWL(0 0 1u 0 2u 1.3)
 XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
 XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
-VREFL refl_src 0 PWL(0 0 1u 0.3)
+VREFL refl_src 0 PWL(0 0 1u 0 2u 0.3)
 XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
 * codes from kit buffers on DVDD, as the chip's logic drives them
-* code schedule 0:0,8.5e-06:1,9.4e-06:15,1.03e-05:16,1.12e-05:17,1.21e-05:63,1.3e-05:64,1.39e-05:127,1.48e-05:128,1.57e-05:129,1.66e-05:191,1.75e-05:200,1.84e-05:239,1.93e-05:240,2.02e-05:254,2.11e-05:255 --ramp 1e-06, typed out by benches/code_pwl.py
-VD0 d0_src 0 PWL(0 0 1e-06 0 8.5e-06 0 8.501e-06 {dvdd} 1.03e-05 {dvdd} 1.0301e-05 0 1.12e-05 0 1.1201e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.57e-05 0 1.5701e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd} 1.93e-05 {dvdd} 1.9301e-05 0 2.11e-05 0 2.1101e-05 {dvdd})
-VD1 d1_src 0 PWL(0 0 1e-06 0 9.4e-06 0 9.401e-06 {dvdd} 1.03e-05 {dvdd} 1.0301e-05 0 1.21e-05 0 1.2101e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd} 1.93e-05 {dvdd} 1.9301e-05 0 2.02e-05 0 2.0201e-05 {dvdd})
-VD2 d2_src 0 PWL(0 0 1e-06 0 9.4e-06 0 9.401e-06 {dvdd} 1.03e-05 {dvdd} 1.0301e-05 0 1.21e-05 0 1.2101e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd} 1.93e-05 {dvdd} 1.9301e-05 0 2.02e-05 0 2.0201e-05 {dvdd})
-VD3 d3_src 0 PWL(0 0 1e-06 0 9.4e-06 0 9.401e-06 {dvdd} 1.03e-05 {dvdd} 1.0301e-05 0 1.21e-05 0 1.2101e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.93e-05 {dvdd} 1.9301e-05 0 2.02e-05 0 2.0201e-05 {dvdd})
-VD4 d4_src 0 PWL(0 0 1e-06 0 1.03e-05 0 1.0301e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.93e-05 0 1.9301e-05 {dvdd})
-VD5 d5_src 0 PWL(0 0 1e-06 0 1.21e-05 0 1.2101e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.39e-05 0 1.3901e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.66e-05 0 1.6601e-05 {dvdd} 1.75e-05 {dvdd} 1.7501e-05 0 1.84e-05 0 1.8401e-05 {dvdd})
-VD6 d6_src 0 PWL(0 0 1e-06 0 1.3e-05 0 1.3001e-05 {dvdd} 1.48e-05 {dvdd} 1.4801e-05 0 1.75e-05 0 1.7501e-05 {dvdd})
-VD7 d7_src 0 PWL(0 0 1e-06 0 1.48e-05 0 1.4801e-05 {dvdd})
+* code schedule 0:0,8.5e-06:1,9.15e-06:15,9.8e-06:16,1.045e-05:17,1.11e-05:63,1.175e-05:64,1.24e-05:127,1.305e-05:128,1.37e-05:129,1.435e-05:191,1.5e-05:200,1.565e-05:239,1.63e-05:240,1.695e-05:254,1.76e-05:255 --ramp 1e-06, typed out by benches/code_pwl.py
+VD0 d0_src 0 PWL(0 0 1e-06 0 8.5e-06 0 8.501e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.045e-05 0 1.0451e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.37e-05 0 1.3701e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.76e-05 0 1.7601e-05 {dvdd})
+VD1 d1_src 0 PWL(0 0 1e-06 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
+VD2 d2_src 0 PWL(0 0 1e-06 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
+VD3 d3_src 0 PWL(0 0 1e-06 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
+VD4 d4_src 0 PWL(0 0 1e-06 0 9.8e-06 0 9.801e-06 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.63e-05 0 1.6301e-05 {dvdd})
+VD5 d5_src 0 PWL(0 0 1e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd})
+VD6 d6_src 0 PWL(0 0 1e-06 0 1.175e-05 0 1.1751e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.5e-05 0 1.5001e-05 {dvdd})
+VD7 d7_src 0 PWL(0 0 1e-06 0 1.305e-05 0 1.3051e-05 {dvdd})
 XBD0 d0 d0_src dvdd 0 sg13g2_buf_2
 XBD1 d1 d1_src dvdd 0 sg13g2_buf_2
 XBD2 d2 d2_src dvdd 0 sg13g2_buf_2
@@ -53,13 +53,13 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 2.2e-05 0 20n
+tran 2n 1.825e-05 0 5n
 wrdata function.txt v(vout)
 
 * ready after wake-up, and still ready at the end
 let half = vecmax(v(dvdd)) / 2
 meas tran ready_at when v(ready)=$&half rise=1
-meas tran ready_end_v find v(ready) at=2.198e-05
+meas tran ready_end_v find v(ready) at=1.823e-05
 let ready_us = ready_at * 1e6
 print ready_us ready_end_v
 .endc

@@ -2,15 +2,15 @@ pulvid supply current
 
 .include ../spice/pulvid.spice
 
-* supplies and references, ramped up in 1 us so that the run starts from rest
-VAVDD avdd 0 PWL(0 0 1u {vdd})
+* DVDD up in 1 us, then AVDD and the references, so that the run starts from rest
+VAVDD avdd 0 PWL(0 0 1u 0 2u {vdd})
 VDVDD dvdd 0 PWL(0 0 1u {dvdd})
 
 * references through their source impedance, about 54 ohm, and 5 pF at each pin
-VREFH refh_src 0 PWL(0 0 1u 1.3)
+VREFH refh_src 0 PWL(0 0 1u 0 2u 1.3)
 XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
 XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
-VREFL refl_src 0 PWL(0 0 1u 0.3)
+VREFL refl_src 0 PWL(0 0 1u 0 2u 0.3)
 XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
@@ -48,7 +48,7 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .save v(vout) v(ready) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) @n.xdut.xana.xdac.xpath.xbias.xmn5.nsg13_hv_nmos[ids]
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-.tran 5n 15u 0 20n
+.tran 5n 15u 0 5n
 
 .control
 run

@@ -1,16 +1,17 @@
-pulvid power-down pulse and AVDD dip
+pulvid DVDD first, power-down pulse and AVDD dip
 
 .include ../spice/pulvid.spice
 
-* supplies up in 1 us; AVDD dips to 1.2 V from 12 to 19 us, falling in 1 us and held for 5 us
-VAVDD avdd 0 PWL(0 0 1u {vdd} 12u {vdd} 13u 1.2 18u 1.2 19u {vdd})
+* DVDD up in 1 us, AVDD from 1 to 3 us with power-down already released
+* AVDD then dips to 1.2 V from 10 to 17 us, falling in 1 us and held for 5 us.
+VAVDD avdd 0 PWL(0 0 1u 0 3u {vdd} 10u {vdd} 11u 1.2 16u 1.2 17u {vdd})
 VDVDD dvdd 0 PWL(0 0 1u {dvdd})
 
 * references through their source impedance, about 54 ohm, and 5 pF at each pin
-VREFH refh_src 0 PWL(0 0 1u 1.3)
+VREFH refh_src 0 PWL(0 0 1u 0 3u 1.3)
 XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
 XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
-VREFL refl_src 0 PWL(0 0 1u 0.3)
+VREFL refl_src 0 PWL(0 0 1u 0 3u 0.3)
 XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
@@ -33,8 +34,8 @@ XBD5 d5 d5_src dvdd 0 sg13g2_buf_2
 XBD6 d6 d6_src dvdd 0 sg13g2_buf_2
 XBD7 d7 d7_src dvdd 0 sg13g2_buf_2
 
-* power-down released at 3 us, then pulsed high for 300 ns from 4.5 us, in the count
-VPD pd_src 0 PWL(0 0 1u {dvdd} 3u {dvdd} 3.001u 0 4.5u 0 4.501u {dvdd} 4.8u {dvdd} 4.801u 0)
+* power-down low from the start, pulsed high for 300 ns from 4.8 us, in the count
+VPD pd_src 0 PWL(0 0 4.8u 0 4.801u {dvdd} 5.1u {dvdd} 5.101u 0)
 VCLK clk_src 0 PULSE(0 {dvdd} 1u 1n 1n 124n 250n)
 XBPD pd pd_src dvdd 0 sg13g2_buf_2
 XBCLK clk clk_src dvdd 0 sg13g2_buf_2
@@ -50,28 +51,29 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 26u 0 20n
+tran 2n 23u 0 5n
 wrdata ready.txt v(vout) v(ready) v(dvdd)
 
-* switch closes a full count after the pulse ends at 4.8 us
+* switch closes a full count after the pulse ends at 5.1 us
 let half = vecmax(v(dvdd)) / 2
-meas tran bgood_at when v(xdut.bgood_n)=$&half fall=1 from=3u
-meas tran swen_at when v(xdut.swen)=$&half rise=1 from=4.8u
-let pulse_swen_us = (swen_at - 4.8e-6) * 1e6
-let bgood_us = (bgood_at - 3e-6) * 1e6
+meas tran bgood_at when v(xdut.bgood_n)=$&half fall=1 from=1u
+meas tran bgood_avdd_v find v(avdd) when v(xdut.bgood_n)=$&half fall=1 from=1u
+meas tran swen_at when v(xdut.swen)=$&half rise=1 from=5.1u
+let pulse_swen_us = (swen_at - 5.1e-6) * 1e6
+let bgood_us = (bgood_at - 1e-6) * 1e6
 
 * switch open, READY low and VOUT at VSS while AVDD sits at 1.2 V
-meas tran dip_ready_max_v max v(ready) from=13.5u to=18u
-meas tran dip_swen_max_v max v(xdut.swen) from=13.5u to=18u
-meas tran dip_vout_max max v(vout) from=13.5u to=18u
-meas tran dip_vout_min min v(vout) from=13.5u to=18u
+meas tran dip_ready_max_v max v(ready) from=11.5u to=16u
+meas tran dip_swen_max_v max v(xdut.swen) from=11.5u to=16u
+meas tran dip_vout_max max v(vout) from=11.5u to=16u
+meas tran dip_vout_min min v(vout) from=11.5u to=16u
 let dip_vout_max_mv = 1000 * max(abs(dip_vout_max), abs(dip_vout_min))
 
 * re-wake after the dip
-meas tran rewake_ready_at when v(ready)=$&half rise=1 from=19u
-let rewake_ready_us = (rewake_ready_at - 19e-6) * 1e6
-meas tran final_vout find v(vout) at=26u
+meas tran rewake_ready_at when v(ready)=$&half rise=1 from=17u
+let rewake_ready_us = (rewake_ready_at - 17e-6) * 1e6
+meas tran final_vout find v(vout) at=23u
 let final_error_lsb = (final_vout - 0.3 - 200 / 256) * 256
-print bgood_us pulse_swen_us dip_vout_max_mv rewake_ready_us final_error_lsb
+print bgood_us bgood_avdd_v pulse_swen_us dip_vout_max_mv rewake_ready_us final_error_lsb
 .endc
 .end

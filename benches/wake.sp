@@ -2,16 +2,16 @@ pulvid wake-up
 
 .include ../spice/pulvid.spice
 
-* supplies and references, ramped up in 1 us so that the run starts from rest
-VAVDD avdd 0 PWL(0 0 1u {vdd})
+* DVDD up in 1 us, then AVDD and the references, so that the run starts from rest
+VAVDD avdd 0 PWL(0 0 1u 0 2u {vdd})
 VDVDD dvdd 0 PWL(0 0 1u {dvdd})
 
 * references through their source impedance, about 54 ohm, and 5 pF at each pin, with the pin currents
-VREFH refh_src 0 PWL(0 0 1u 1.3)
+VREFH refh_src 0 PWL(0 0 1u 0 2u 1.3)
 XRREFH refh_src refh_pin 0 rppd w=10u l=1.8u b=0 m=1
 XCREFH refh_pin 0 cap_cmim w=57.7u l=57.7u m=1
 VIREFH refh_pin vrefh 0
-VREFL refl_src 0 PWL(0 0 1u 0.3)
+VREFL refl_src 0 PWL(0 0 1u 0 2u 0.3)
 XRREFL refl_src refl_pin 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL refl_pin 0 cap_cmim w=57.7u l=57.7u m=1
 VIREFL refl_pin vrefl 0
@@ -35,11 +35,11 @@ XBD5 d5 d5_src dvdd 0 sg13g2_buf_2
 XBD6 d6 d6_src dvdd 0 sg13g2_buf_2
 XBD7 d7 d7_src dvdd 0 sg13g2_buf_2
 
-* power-down held for 10 us after the supplies are up, then released at 11 us
+* power-down held for 10 us after the supplies are up, then released at 12 us
 * The 4 MHz clock starts 1 us ahead of the release; its phase against the release is a parameter.
 .param clk_phase=0
-VPD pd_src 0 PWL(0 0 1u {dvdd} 11u {dvdd} 11.001u 0)
-VCLK clk_src 0 PULSE(0 {dvdd} {10u + clk_phase} 1n 1n 124n 250n)
+VPD pd_src 0 PWL(0 0 1u {dvdd} 12u {dvdd} 12.001u 0)
+VCLK clk_src 0 PULSE(0 {dvdd} {11u + clk_phase} 1n 1n 124n 250n)
 XBPD pd pd_src dvdd 0 sg13g2_buf_2
 XBCLK clk clk_src dvdd 0 sg13g2_buf_2
 
@@ -51,7 +51,7 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .save v(vout) v(ready) v(dvdd) v(xdut.swen) v(xdut.bgood_n) v(xdut.xana.xdac.xpath.vfb) i(vavdd) i(virefh) i(virefl)
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-.tran 2n 16.5u 0 20n
+.tran 2n 17.5u 0 5n
 
 .control
 set wr_singlescale
@@ -61,16 +61,16 @@ let irefh = i(virefh)
 let irefl = i(virefl)
 wrdata wake.txt v(vout) irefh irefl
 
-* sequence, timed from the release of PD at 11 us
+* sequence, timed from the release of PD at 12 us
 let half = vecmax(v(dvdd)) / 2
-meas tran bgood_at when v(xdut.bgood_n)=$&half fall=1 from=11u
-meas tran swen_at when v(xdut.swen)=$&half rise=1 from=11u
-meas tran ready_at when v(ready)=$&half rise=1 from=11u
-meas tran vfb_at_swen find v(xdut.xana.xdac.xpath.vfb) when v(xdut.swen)=$&half rise=1 from=11u
-meas tran vout_at_ready find v(vout) when v(ready)=$&half rise=1 from=11u
-let bgood_us = (bgood_at - 11e-6) * 1e6
-let swen_us = (swen_at - 11e-6) * 1e6
-let ready_us = (ready_at - 11e-6) * 1e6
+meas tran bgood_at when v(xdut.bgood_n)=$&half fall=1 from=12u
+meas tran swen_at when v(xdut.swen)=$&half rise=1 from=12u
+meas tran ready_at when v(ready)=$&half rise=1 from=12u
+meas tran vfb_at_swen find v(xdut.xana.xdac.xpath.vfb) when v(xdut.swen)=$&half rise=1 from=12u
+meas tran vout_at_ready find v(vout) when v(ready)=$&half rise=1 from=12u
+let bgood_us = (bgood_at - 12e-6) * 1e6
+let swen_us = (swen_at - 12e-6) * 1e6
+let ready_us = (ready_at - 12e-6) * 1e6
 let ready_error_lsb = (vout_at_ready - 0.3 - 200 / 256) * 256
 print bgood_us swen_us ready_us vfb_at_swen ready_error_lsb
 .endc

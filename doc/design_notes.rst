@@ -40,6 +40,27 @@ Linearity sweep of the code did not converge
    A DC sweep of all 256 codes through the level shifters and decoder needed gmin stepping at almost every point and stopped near code 186 after 15 minutes (linearity, typical). A transient sweep needs more than 0.5 us a code to settle to 0.1 LSB.
    No DC current flows through the tap matrix, so the bench reads the 256 string taps from one operating point and takes the buffer's transfer from VREFL swept at code 0 through the same switches. VOUT at code k is that transfer at tap k, and a sample runs in about 30 s.
 
+Every select on in power-down
+   The code shifters held D and DB both low in power-down, so every row and column select was on and the string was shorted through the matrix at each wake-up (0.34 to 0.51 mA at the reference pins in the review's runs).
+   DB is now NAND(latch, EN) inside the shifter, so power-down selects code 0, and only the top cut switch opens while the bottom one is held on. The string, the column lines and TAP rest at VREFL.
+
+New select made before the old one broke
+   The old decoder closed the new row or column 0.84 to 0.98 ns before it opened the old one on code steps (decode_gap, typical and slow_cold, power-down step left out).
+   The 16 predecode NOR gates now pull down fast and rise 5 to 14 ns late, through a weak PMOS stack into a 4 um by 4 um cap_cmim, and the shifters hold D and DB both high while a bit changes. The least gap is 6.2 ns at typical and 6.6 ns at slow_cold.
+   The reference peaks stayed near 0.23 and 0.29 mA with either decoder (decode_gap, typical), because they come from recharging TAP and the column lines, not from the overlap.
+
+Linearity sweep through the decoder needed gmin stepping
+   A DC sweep of the code bits through the decoder, with the buffer's loop closed around TAP, fell back to gmin stepping at 24 of 128 points (typical), and a whole sweep took over 15 minutes. Each code step flips decoder gates at once, so TAP is left without a path in the first Newton steps and the buffer's loop carries the error.
+   The bench now drives the row and column selects at AVDD level, the new line rising before the old one falls, so TAP moves by one LSB without a jump. A sample takes 15 s, and the decode bench checks the decoder's 256 patterns on its own.
+
+Taps 0.2 mV off at the default tolerance
+   With reltol 1e-4 some taps of the DC sweep settled 0.2 mV away from their neighbours' line, 0.05 LSB of DNL with no mismatch at all (linearity, typical, code 15, then code 13 on a rerun).
+   The linearity and mid-code benches set reltol 1e-6, which brings the nominal DNL to 1e-4 LSB.
+
+Complement selects left floating in the linearity bench
+   A sweep ran for over 10 minutes with no gmin message after the select tables moved to the core bench's writer, which names the complement sources row0b_src where the bench's resistors read rowb0_src.
+   The bench's resistors now take the writer's names, and the sweep takes 15 s again.
+
 Buffer
 ------
 
@@ -75,6 +96,10 @@ Buffer woke 2.5 us late at slow_cold
    After that split the NMOS bias line carried 480 um2 of 20 um long gates, charged from 1 uA.
    Fingers of 1 um by 10 um (120 um2 in all) bring VFB to its code within about 1.4 us of EN at slow_cold.
 
+Fall undershoot of 23 to 28 mV
+   A full-scale fall to code 0 undershot by 27.5 mV at typical and 23.3 mV at slow_cold (settle), with a phase margin of 59.9 degrees at a 0.3 V input (stability, typical).
+   Cc went from 2.2 to 3.0 pF. The margin at 0.3 V is 68.8 degrees, the undershoot 11.6 mV (typical) and 11.0 mV (slow_cold), and the slow_cold slew 2.7 and 2.9 V/us, which keeps the 2 V/us budget. Settling went from 0.57 to 0.67 us at slow_cold.
+
 Level shifters and sequencer
 ----------------------------
 
@@ -97,3 +122,22 @@ Sequencer netlist without supplies or subcircuit line
 Idle currents misread in the level-shifter bench
    The first averaging window overlapped the next input edge, and the 400 um hold chain takes several hundred ns to settle.
    Input edges are now 5 us apart and currents are averaged over the last microsecond before each edge.
+
+Benches
+-------
+
+Clocked benches ran their transient twice
+   The function and DVDD-absent decks kept .meas lines outside the control block, so ngspice's batch mode ran the whole transient again after the control block. The function bench took 9.3 minutes at typical.
+   The measures moved into the control block and the analysis runs once.
+
+Mid-code points took 37 s each
+   With the default sparse solver one mid-code operating point took 51 s at slow_cold.
+   KLU solves the same point to the same figure in 6 s, and the 30 samples of a corner in about 3 CPU-minutes.
+
+Clocked runs stopped at clock edges with a longer time step
+   With a largest step of 50 ns the wake bench stopped at clock edges (time step 6e-20 s, on pd or refh_pin, typical at -40 C and typical sample 1). The clock reached its pin through a kit rppd from a 1 ns source edge. With an ideal resistor in its place, or the clock from a kit buffer, the run completed.
+   Every DVDD-level pin is now driven by an sg13g2_buf_2 on DVDD, as the chip's logic drives it.
+
+Power-down pulse and AVDD dip stopped with a 50 ns step
+   Even with buffered pins, supplies_modes stopped 59 ns after the end of the power-down pulse at slow_cold (on vrefh) and in the AVDD dip at typical (on pd) with a largest step of 50 ns. The first 5.5 us of the slow_cold run, the pulse included, passed with 20, 10 and 5 ns.
+   The clocked benches use a largest step of 20 ns.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work began, and a second review of the plan and the specification followed.
+The plan was reviewed before circuit work began, a second review of the plan and the specification followed, and the first landing was then reviewed from its netlists, benches, waveforms and a whole sign-off run.
 Each finding below names its failing case, its severity, the fix, and the run that covers it.
 Figures come from schematic simulations named by bench and corner.
 A row that says "not yet run" has no covering run in this version.
@@ -85,9 +85,67 @@ Second review
      - BGOOD tripping at half the nominal current leaves too little margin at slow_cold, where the bias sits near 0.55 of typical and a pair offset moves it by 10 %, so some parts never wake.
      - serious
      - The bias check trips at 0.13 to 0.20 of the corner's own bias current, at most 0.50 uA, below 0.3 of the typical current.
-     - startup at slow_cold with 30 samples: BGOOD rose in every sample, IBIAS 1.62 to 2.17 uA. The macro wake bench with samples is not yet run.
+     - startup at slow_cold with 30 samples: BGOOD rose in every sample, IBIAS 1.62 to 2.17 uA. wake_mismatch (the macro's wake-up at slow_cold, 5 samples) in CI.
    * - S2
      - During a slow AVDD ramp BGOOD rises near 1.4 V, long before the PMOS pair has headroom at code 255, so READY is high while VOUT is wrong.
      - serious
      - BGOOD also needs a headroom check: a replica of the tail and pair with its gate on VREFH, tripping at 2.51 to 2.80 V with about 0.1 to 0.2 V of hysteresis.
-     - bias_headroom at the four corners and at sf and fs, 0.09 to 0.29 V above the lowest supply of a stand-in input stage. The macro ramp bench that fails when READY is high while VOUT is wrong is not yet run.
+     - bias_headroom at the four corners and at sf and fs, 0.09 to 0.29 V above the lowest supply of a stand-in input stage. ramp_ready_error (supplies_ramp, slow_cold) in CI fails when READY is high while VOUT is more than 0.5 LSB from code 255; make modes runs it at every corner.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The linearity bench read the string nodes by name, so no linearity figure saw the decoder or the tap matrix, and an extracted core has no such nodes.
+     - serious
+     - The linearity bench selects every code through the row and column switches (selects driven at AVDD level) and reads TAP and VOUT at each. The decode bench checks the decoder's one-hot patterns at all 256 codes.
+     - linearity (5 samples) and decode at every corner in CI, on the extracted core; the rows 8 and 9 fault against the decode row in CI.
+   * - L2
+     - Code steps made the new select before breaking the old one, and power-down turned every select on, so the string was shorted through the matrix at each step and wake-up.
+     - serious
+     - Break-before-make through slow-rising predecode gates, code 0 selected in power-down with only the top cut switch open.
+     - decode_gap at every corner in CI (row decode_gap, at least 1 ns); settle and wake print the charge and peak current of each reference pin.
+   * - L3
+     - Four review runs stopped with a time step too small: the full-scale fall at fast and cold, the re-wake after a power-down pulse at slow_cold, a wake-up after a long power-down at fast and cold, and an AVDD dip at slow_cold.
+     - serious
+     - Break-before-make and code 0 in power-down remove the reference kick. Every reference pin has 54 ohm and 5 pF, and every DVDD-level pin is driven by a kit buffer, because a kit rppd between a 1 ns source edge and the clock pin stopped runs at clock edges. The clocked benches keep a largest step of 20 ns.
+     - settle_fast_cold and wake_fast_cold (fast_hot at -40 C), pulse_count, dip_ready, dip_switch, dip_vout and modes_ready_error (supplies_modes, slow_cold) in CI.
+   * - L4
+     - The stability bench set its input at 0.8 V only, while the margin is lowest at 0.3 V.
+     - minor
+     - The bench takes the lowest margin of inputs at 0.3, 0.8 and 1.3 V, switch closed and open. Cc went from 2.2 to 3.0 pF for margin at the bottom of the range.
+     - stability at every corner and stability_fast_cold in CI.
+   * - L5
+     - A full-scale fall undershot by 23 to 34 mV.
+     - minor
+     - The settle bench prints the overshoot of both edges; Cc of 3.0 pF halves the undershoot.
+     - settle at every corner and settle_fast_cold in CI.
+   * - L6
+     - READY rose with SWEN while VOUT still slewed.
+     - minor
+     - READY follows SWEN by four clock cycles.
+     - wake_ready at every corner in CI (VOUT error when READY rises); modes_ready_error and ramp_ready_error in CI.
+   * - L7
+     - The wake bench released power-down 2 us after the supplies rose, and the mode cases and the wake-up with mismatch were not run.
+     - minor
+     - Power-down is held for 10 us; the supplies benches cover the power-down pulse, the AVDD dip and a slow AVDD ramp with DVDD first.
+     - wake at every corner, wake_mismatch (slow_cold, 5 samples) and the supplies rows in CI; make modes at every corner.
+   * - L8
+     - No reference current bound can hold even with break-before-make, because a full-scale step recharges TAP and the column lines through the string's end rows, and a string left with every select off would float in power-down.
+     - serious
+     - Break-before-make is judged as a timing gap; the reference disturbance is reported as charge and peak per pin behind 54 ohm and 5 pF; power-down rests everything at VREFL.
+     - decode_gap at every corner; settle and wake figures in CI.
+   * - L9
+     - CI time: the first landing took 24.8 minutes without the core, the supplies cases or the wake-up with mismatch.
+     - serious
+     - The DC benches keep the level-shifter latches out of their path, the linearity bench sweeps the selects at DC, the mid-code points use KLU, the decks run their transient once, the mode cases run in CI at their worst corner only, and the decode fault aims at a 30 s bench.
+     - the whole sign-off run, with each bench's CPU time in the README.

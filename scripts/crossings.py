@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-FIGURES = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+)(?: mismatch)?: (?P<figures>.*)$")
+FIGURES = re.compile(r"^(?P<bench>\S+) (?P<label>[^:]+?)(?: mismatch)?: (?P<figures>.*)$")
 ROW = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): (?P<text>.*)$")
 
 
@@ -17,20 +17,25 @@ class RecordError(Exception):
 
 
 def parse(bench, corner, output):
-    """Figures and row verdicts that `signoff sim` printed for one bench at one corner."""
+    """Figures and row verdicts that `signoff sim` printed for one bench at one corner.
+
+    A run with --at prints one line for each value, labelled with the corner and the value.
+    """
     figures, rows, failure = {}, [], None
     for line in output.splitlines():
         found = FIGURES.match(line)
-        if found and found["bench"] == bench and found["corner"] == corner:
+        label = found["label"].split() if found else []
+        if found and found["bench"] == bench and label and label[0] == corner:
             text = found["figures"]
+            prefix = "".join(f"{part}: " for part in label[1:])
             if text.startswith("ngspice:") or "see build/" in text:
-                failure = text
+                failure = prefix + text
                 continue
             for item in text.split(", "):
                 name, equals, value = item.partition("=")
                 if not equals or not name:
                     raise RecordError(f"{bench} at {corner}: cannot read '{item}'")
-                figures[name] = value
+                figures[prefix + name] = value
             continue
         found = ROW.match(line)
         if found:
@@ -40,10 +45,13 @@ def parse(bench, corner, output):
     return figures, rows, failure
 
 
-def run(config, bench, corner):
-    print(f"crossings: {bench} at {corner}", flush=True)
-    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1"],
-                            capture_output=True, text=True)
+def run(config, bench, corner, at=None):
+    print(f"crossings: {bench} at {corner}" + (f", {at}" if at else ""), flush=True)
+    out = Path("build/signoff/crossings") / f"{bench}.{corner}"
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    if at:
+        command += ["--at", at]
+    result = subprocess.run(command, capture_output=True, text=True)
     figures, rows, failure = parse(bench, corner, result.stdout + result.stderr)
     if result.returncode != 0 and failure is None:
         failure = f"signoff sim exited with {result.returncode}"
@@ -65,15 +73,16 @@ def main():
     parser.add_argument("output", help="reStructuredText file to write")
     parser.add_argument("--title", required=True)
     parser.add_argument("--intro", default="", help="paragraph above the table")
-    parser.add_argument("--runs", nargs="+", required=True, help="BENCH:CORNER,CORNER,...")
+    parser.add_argument("--runs", nargs="+", required=True, help="BENCH:CORNER,CORNER,...[@NAME=VALUE,VALUE,...]")
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
     jobs = []
     for item in arguments.runs:
-        bench, _, corners = item.partition(":")
+        bench, _, rest = item.partition(":")
+        corners, _, at = rest.partition("@")
         if not bench or not corners:
             sys.exit(f"crossings: '{item}' is not BENCH:CORNER,...")
-        jobs += [(bench, corner) for corner in corners.split(",")]
+        jobs += [(bench, corner, at or None) for corner in corners.split(",")]
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         try:
             records = list(pool.map(lambda job: run(arguments.config, *job), jobs))

@@ -50,6 +50,14 @@ class Parse(unittest.TestCase):
             crossings.parse("settle", "fast_cold", "settle fast_cold: settle_us 0.41\n")
 
 
+    def test_values_of_a_parameter_are_kept_apart(self):
+        output = ("wake slow_cold clk_phase=0: wake_us=3.1\n"
+                  "wake slow_cold clk_phase=1.25e-07: ngspice: Error: timestep too small; see build/x\n")
+        figures, rows, failure = crossings.parse("wake", "slow_cold", output)
+        self.assertEqual(figures, {"clk_phase=0: wake_us": "3.1"})
+        self.assertTrue(failure.startswith("clk_phase=1.25e-07: ngspice"))
+
+
 class Table(unittest.TestCase):
     def test_failure_and_figures_both_shown(self):
         text = crossings.table([("settle", "fast_cold", {"settle_us": "0.41"}, [], None),

@@ -209,10 +209,60 @@ class WhileReady(unittest.TestCase):
             worst, _ = measure.worst_while_high(self.time, vout, ready, 0.6, self.target)
             self.assertAlmostEqual(worst / LSB, 2.0, delta=1e-6)
 
+    def test_excluded_window_is_reported_apart(self):
+        vout, ready = self.record(1e-6, [(0, 0.1), (6e-6, -4.0), (7e-6, 0.2)])
+        rows = ["time vout ready dvdd"] + [f"{t:.9g} {v:.9g} {r:.9g} 1.2" for t, v, r in zip(self.time, vout, ready)]
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "ready.txt").write_text("\n".join(rows) + "\n")
+            result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "ready", "--folder", folder,
+                                     "--code", "255", "--exclude", "5.5e-6:7.5e-6"], capture_output=True, text=True)
+            garbled = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "ready", "--folder", folder,
+                                      "--code", "255", "--exclude", "7.5e-6:5.5e-6"], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["ready_worst_error_lsb"]), 0.2, delta=1e-3)
+        self.assertAlmostEqual(float(figures["excluded_error_lsb"]), 4.0, delta=1e-3)
+        self.assertNotEqual(garbled.returncode, 0)
+
     def test_ready_never_high_fails(self):
         vout, ready = self.record(20e-6, [])
         with self.assertRaises(measure.MeasureError):
             measure.worst_while_high(self.time, vout, ready, 0.6, self.target)
+
+
+class Ramp(unittest.TestCase):
+    def sweep(self, trip, headroom):
+        """VOUT 20 LSB low below headroom, 0.4 LSB low above it; BGOOD rising at trip."""
+        supply = [1.8 + 0.005 * step for step in range(241)]
+        target = 0.3 + 255 * LSB
+        good = [level if level >= trip else 0.0 for level in supply]
+        value = [target - (20.4 * LSB if level < headroom else 0.4 * LSB) for level in supply]
+        value[-20:] = [level + 0.1 * LSB for level in value[-20:]]
+        return supply, good, value, target
+
+    def test_trip_above_headroom(self):
+        # the static 0.3 to 0.4 LSB error is no headroom loss; only the change against the top counts
+        supply, good, value, target = self.sweep(2.6, 2.4)
+        trip, worst, headroom = measure.ramp_figures(supply, good, value, 0.5 * LSB)
+        self.assertAlmostEqual(trip, 2.6, delta=0.003)
+        self.assertAlmostEqual(headroom, 2.4, delta=0.003)
+        self.assertAlmostEqual(worst / LSB, 0.1, delta=1e-6)
+
+    def test_trip_below_headroom_is_caught(self):
+        supply, good, value, target = self.sweep(2.3, 2.4)
+        trip, worst, headroom = measure.ramp_figures(supply, good, value, 0.5 * LSB)
+        self.assertAlmostEqual(trip - headroom, -0.1, delta=0.006)
+        self.assertAlmostEqual(worst / LSB, 20.1, delta=1e-6)
+
+    def test_no_trip_fails(self):
+        supply, good, value, target = self.sweep(9.0, 2.4)
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp_figures(supply, good, value, 0.5 * LSB)
+
+    def test_falling_supply_fails(self):
+        supply, good, value, target = self.sweep(2.6, 2.4)
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp_figures(supply[::-1], good[::-1], value[::-1], 0.5 * LSB)
 
 
 class CodeErrors(unittest.TestCase):
