@@ -55,22 +55,22 @@ VD7 d7_src 0 PWL(0n {dvdd} 300n {dvdd} 301n 0 400n 0 401n {dvdd} 500n {dvdd} 501
 + 2229n {dvdd} 2300n {dvdd} 2301n 0)
 * last step at 2300 ns, run to 2400 ns
 
-* kit buffers on DVDD, as the chip's logic drives the pins, and pin wires
-XBD0 in0 d0_src dvdd 0 sg13g2_buf_2
+* source resistance and pin wires
+XRD0 d0_src in0 0 rppd w=0.5u l=2u b=0 m=1
 XCD0 in0 0 cparasitic c=10f
-XBD1 in1 d1_src dvdd 0 sg13g2_buf_2
+XRD1 d1_src in1 0 rppd w=0.5u l=2u b=0 m=1
 XCD1 in1 0 cparasitic c=10f
-XBD2 in2 d2_src dvdd 0 sg13g2_buf_2
+XRD2 d2_src in2 0 rppd w=0.5u l=2u b=0 m=1
 XCD2 in2 0 cparasitic c=10f
-XBD3 in3 d3_src dvdd 0 sg13g2_buf_2
+XRD3 d3_src in3 0 rppd w=0.5u l=2u b=0 m=1
 XCD3 in3 0 cparasitic c=10f
-XBD4 in4 d4_src dvdd 0 sg13g2_buf_2
+XRD4 d4_src in4 0 rppd w=0.5u l=2u b=0 m=1
 XCD4 in4 0 cparasitic c=10f
-XBD5 in5 d5_src dvdd 0 sg13g2_buf_2
+XRD5 d5_src in5 0 rppd w=0.5u l=2u b=0 m=1
 XCD5 in5 0 cparasitic c=10f
-XBD6 in6 d6_src dvdd 0 sg13g2_buf_2
+XRD6 d6_src in6 0 rppd w=0.5u l=2u b=0 m=1
 XCD6 in6 0 cparasitic c=10f
-XBD7 in7 d7_src dvdd 0 sg13g2_buf_2
+XRD7 d7_src in7 0 rppd w=0.5u l=2u b=0 m=1
 XCD7 in7 0 cparasitic c=10f
 
 * code level shifters

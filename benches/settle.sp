@@ -16,7 +16,7 @@ XRREFL refl_src refl_pin 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL refl_pin 0 cap_cmim w=57.7u l=57.7u m=1
 VIREFL refl_pin vrefl 0
 
-* code steps with 1 ns edges, from kit buffers on DVDD, as the chip's logic drives them
+* code steps with 1 ns edges, through 1.2 kohm drivers
 * code schedule 0:0,5e-6:255,9e-6:0, typed out by benches/code_pwl.py
 VD0 d0_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
 VD1 d1_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
@@ -26,20 +26,20 @@ VD4 d4_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
 VD5 d5_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
 VD6 d6_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
 VD7 d7_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
-XBD0 d0 d0_src dvdd 0 sg13g2_buf_2
-XBD1 d1 d1_src dvdd 0 sg13g2_buf_2
-XBD2 d2 d2_src dvdd 0 sg13g2_buf_2
-XBD3 d3 d3_src dvdd 0 sg13g2_buf_2
-XBD4 d4 d4_src dvdd 0 sg13g2_buf_2
-XBD5 d5 d5_src dvdd 0 sg13g2_buf_2
-XBD6 d6 d6_src dvdd 0 sg13g2_buf_2
-XBD7 d7 d7_src dvdd 0 sg13g2_buf_2
+XRD0 d0_src d0 0 rppd w=0.5u l=2u b=0 m=1
+XRD1 d1_src d1 0 rppd w=0.5u l=2u b=0 m=1
+XRD2 d2_src d2 0 rppd w=0.5u l=2u b=0 m=1
+XRD3 d3_src d3 0 rppd w=0.5u l=2u b=0 m=1
+XRD4 d4_src d4 0 rppd w=0.5u l=2u b=0 m=1
+XRD5 d5_src d5 0 rppd w=0.5u l=2u b=0 m=1
+XRD6 d6_src d6 0 rppd w=0.5u l=2u b=0 m=1
+XRD7 d7_src d7 0 rppd w=0.5u l=2u b=0 m=1
 
 * power-down low, switch closed through its level shifter
 VPD pd_src 0 0
 VSW sw_src 0 {dvdd}
-XBPD pd pd_src dvdd 0 sg13g2_buf_2
-XBSW swen sw_src dvdd 0 sg13g2_buf_2
+XRPD pd_src pd 0 rppd w=0.5u l=2u b=0 m=1
+XRSW sw_src swen 0 rppd w=0.5u l=2u b=0 m=1
 
 XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd swen vout bgood_n pulvid_analog
 

@@ -134,10 +134,6 @@ Mid-code points took 37 s each
    With the default sparse solver one mid-code operating point took 51 s at slow_cold.
    KLU solves the same point to the same figure in 6 s, and the 30 samples of a corner in about 3 CPU-minutes.
 
-Clocked runs stopped at clock edges with a longer time step
-   With a largest step of 50 ns the wake bench stopped at clock edges (time step 6e-20 s, on pd or refh_pin, typical at -40 C and typical sample 1). The clock reached its pin through a kit rppd from a 1 ns source edge. With an ideal resistor in its place, or the clock from a kit buffer, the run completed.
-   Every DVDD-level pin is now driven by an sg13g2_buf_2 on DVDD, as the chip's logic drives it.
-
-Power-down pulse and AVDD dip stopped with a 50 ns step
-   Even with buffered pins, supplies_modes stopped 59 ns after the end of the power-down pulse at slow_cold (on vrefh) and in the AVDD dip at typical (on pd) with a largest step of 50 ns. The first 5.5 us of the slow_cold run, the pulse included, passed with 20, 10 and 5 ns.
-   The clocked benches use a largest step of 20 ns.
+Clocked runs stopped with a longer time step
+   With a largest step of 20 or 50 ns the clocked benches stopped with a time step too small at clock edges and just after the power-down edges (wake at typical sample 1 and at fast and cold, supplies_modes at typical and slow_cold). Driving the DVDD-level pins from kit buffers (sg13g2_buf_2) in place of the 1.2 kohm rppd let some of those runs complete at 20 ns, but then three of ten wake runs and the function run at fast_hot stopped even at 5 ns, each on the inner node of the PD pin's buffer; with sg13g2_buf_1, the rppd or an ideal source on that pin the same run completed.
+   The pins keep their rppd drivers, the clocked benches keep a largest step of 5 ns, with which the first landing's runs completed, and DVDD ramps up before AVDD, because one mismatch sample (wake, slow_cold, buffered pins) stopped during a ramp of both supplies together and completed with DVDD first.

@@ -32,7 +32,7 @@ First review
      - A fixed count never sees AVDD or the bias, so the switch can close on an unbiased buffer, and VFB floats in power-down.
      - serious
      - BGOOD from the bias, shifted down to DVDD, resets the sequencer asynchronously, and the 8-cycle count starts after a two-stage synchroniser. VFB is clamped to VSS in power-down.
-     - wake at every corner in CI, printing the BGOOD and SWEN times and VFB when SWEN rises; seq bench at typical, slow_cold and fast_hot. The CLK phase sweep, the DVDD-first and AVDD-dip cases and the Icarus reset case are not yet run.
+     - wake at every corner in CI, printing the BGOOD and SWEN times and VFB when SWEN rises; seq bench at typical, slow_cold and fast_hot; supplies_modes at slow_cold in CI (DVDD first, a power-down pulse in the count, an AVDD dip to 1.2 V); the wake-up at four clock phases at slow_cold in make modes. The Icarus reset case is not yet run.
    * - R4
      - AVDD up with DVDD absent leaves every level-shifter latch to mismatch, so PD can come up active and SWEN closed.
      - serious
