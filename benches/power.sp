@@ -48,7 +48,11 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .save v(vout) v(ready) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) @n.xdut.xana.xdac.xpath.xbias.xmn5.nsg13_hv_nmos[ids]
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-.tran 5n 15u 0 5n
+* time steps of 5 ns through the supply ramp and around the wake-up, where longer steps stopped
+* runs, while the quiet windows run with steps of up to 100 ns
+VSTEPA step_a 0 PULSE(0 1 0 5n 5n 0 10n 250)
+VSTEPB step_b 0 PULSE(0 1 4.5u 5n 5n 0 10n 500)
+.tran 5n 15u 0 100n
 
 .control
 run

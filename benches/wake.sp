@@ -51,7 +51,11 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .save v(vout) v(ready) v(dvdd) v(xdut.swen) v(xdut.bgood_n) v(xdut.xana.xdac.xpath.vfb) i(vavdd) i(virefh) i(virefl)
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-.tran 2n 17.5u 0 5n
+* time steps of 5 ns through the supply ramp and from 0.5 us before the release, where longer
+* steps stopped runs, while the quiet power-down between runs with steps of up to 100 ns
+VSTEPA step_a 0 PULSE(0 1 0 5n 5n 0 10n 250)
+VSTEPB step_b 0 PULSE(0 1 11.5u 5n 5n 0 10n 600)
+.tran 2n 17.5u 0 100n
 
 .control
 set wr_singlescale
