@@ -2,44 +2,54 @@ pulvid function at 16 codes
 
 .include ../spice/pulvid.spice
 
-* DVDD up in 1 us, then AVDD and the references, so that the run starts from rest
-VAVDD avdd 0 PWL(0 0 1u 0 2u {vdd})
-VDVDD dvdd 0 PWL(0 0 1u {dvdd})
+* supplies up from the start: the run starts from the operating point in power-down
+VAVDD avdd 0 {vdd}
+VDVDD dvdd 0 {dvdd}
 
 * references through their source impedance, about 54 ohm, and 5 pF at each pin
-VREFH refh_src 0 PWL(0 0 1u 0 2u 1.3)
+VREFH refh_src 0 1.3
 XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
 XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
-VREFL refl_src 0 PWL(0 0 1u 0 2u 0.3)
+VREFL refl_src 0 0.3
 XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
-* codes through 1.2 kohm drivers
-* code schedule 0:0,8.5e-06:1,9.15e-06:15,9.8e-06:16,1.045e-05:17,1.11e-05:63,1.175e-05:64,1.24e-05:127,1.305e-05:128,1.37e-05:129,1.435e-05:191,1.5e-05:200,1.565e-05:239,1.63e-05:240,1.695e-05:254,1.76e-05:255 --ramp 1e-06, typed out by benches/code_pwl.py
-VD0 d0_src 0 PWL(0 0 1e-06 0 8.5e-06 0 8.501e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.045e-05 0 1.0451e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.37e-05 0 1.3701e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.76e-05 0 1.7601e-05 {dvdd})
-VD1 d1_src 0 PWL(0 0 1e-06 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
-VD2 d2_src 0 PWL(0 0 1e-06 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
-VD3 d3_src 0 PWL(0 0 1e-06 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
-VD4 d4_src 0 PWL(0 0 1e-06 0 9.8e-06 0 9.801e-06 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.63e-05 0 1.6301e-05 {dvdd})
-VD5 d5_src 0 PWL(0 0 1e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd})
-VD6 d6_src 0 PWL(0 0 1e-06 0 1.175e-05 0 1.1751e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.5e-05 0 1.5001e-05 {dvdd})
-VD7 d7_src 0 PWL(0 0 1e-06 0 1.305e-05 0 1.3051e-05 {dvdd})
+* codes through 1.2 kohm drivers and 100 fF of route
+* code schedule 0:0,8.5e-06:1,9.15e-06:15,9.8e-06:16,1.045e-05:17,1.11e-05:63,1.175e-05:64,1.24e-05:127,1.305e-05:128,1.37e-05:129,1.435e-05:191,1.5e-05:200,1.565e-05:239,1.63e-05:240,1.695e-05:254,1.76e-05:255, typed out by benches/code_pwl.py
+VD0 d0_src 0 PWL(0 0 8.5e-06 0 8.501e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.045e-05 0 1.0451e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.37e-05 0 1.3701e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.76e-05 0 1.7601e-05 {dvdd})
+VD1 d1_src 0 PWL(0 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
+VD2 d2_src 0 PWL(0 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
+VD3 d3_src 0 PWL(0 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
+VD4 d4_src 0 PWL(0 0 9.8e-06 0 9.801e-06 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.63e-05 0 1.6301e-05 {dvdd})
+VD5 d5_src 0 PWL(0 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd})
+VD6 d6_src 0 PWL(0 0 1.175e-05 0 1.1751e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.5e-05 0 1.5001e-05 {dvdd})
+VD7 d7_src 0 PWL(0 0 1.305e-05 0 1.3051e-05 {dvdd})
 XRD0 d0_src d0 0 rppd w=0.5u l=2u b=0 m=1
+XCWD0 d0 0 cparasitic c=100f
 XRD1 d1_src d1 0 rppd w=0.5u l=2u b=0 m=1
+XCWD1 d1 0 cparasitic c=100f
 XRD2 d2_src d2 0 rppd w=0.5u l=2u b=0 m=1
+XCWD2 d2 0 cparasitic c=100f
 XRD3 d3_src d3 0 rppd w=0.5u l=2u b=0 m=1
+XCWD3 d3 0 cparasitic c=100f
 XRD4 d4_src d4 0 rppd w=0.5u l=2u b=0 m=1
+XCWD4 d4 0 cparasitic c=100f
 XRD5 d5_src d5 0 rppd w=0.5u l=2u b=0 m=1
+XCWD5 d5 0 cparasitic c=100f
 XRD6 d6_src d6 0 rppd w=0.5u l=2u b=0 m=1
+XCWD6 d6 0 cparasitic c=100f
 XRD7 d7_src d7 0 rppd w=0.5u l=2u b=0 m=1
+XCWD7 d7 0 cparasitic c=100f
 
 * power-down released at 3 us, 4 MHz clock through the wake-up
 * The clock stops low at 8.5 us, after READY, to keep the run short. The sequencer
 * holds its state without it, and a running clock does not reach VOUT in this netlist.
-VPD pd_src 0 PWL(0 0 1u {dvdd} 3u {dvdd} 3.001u 0)
+VPD pd_src 0 PWL(0 {dvdd} 3u {dvdd} 3.001u 0)
 VCLK clk_src 0 PULSE(0 {dvdd} 2.5u 1n 1n 124n 250n 24)
 XRPD pd_src pd 0 rppd w=0.5u l=2u b=0 m=1
+XCWPD pd 0 cparasitic c=100f
 XRCLK clk_src clk 0 rppd w=0.5u l=2u b=0 m=1
+XCWCLK clk 0 cparasitic c=100f
 
 XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd clk vout ready pulvid
 

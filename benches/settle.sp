@@ -16,7 +16,7 @@ XRREFL refl_src refl_pin 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL refl_pin 0 cap_cmim w=57.7u l=57.7u m=1
 VIREFL refl_pin vrefl 0
 
-* code steps with 1 ns edges, through 1.2 kohm drivers
+* code steps with 1 ns edges, through 1.2 kohm drivers and 100 fF of route
 * code schedule 0:0,5e-6:255,9e-6:0, typed out by benches/code_pwl.py
 VD0 d0_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
 VD1 d1_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
@@ -27,19 +27,31 @@ VD5 d5_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
 VD6 d6_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
 VD7 d7_src 0 PWL(0 0 5e-06 0 5.001e-06 {dvdd} 9e-06 {dvdd} 9.001e-06 0)
 XRD0 d0_src d0 0 rppd w=0.5u l=2u b=0 m=1
+XCWD0 d0 0 cparasitic c=100f
 XRD1 d1_src d1 0 rppd w=0.5u l=2u b=0 m=1
+XCWD1 d1 0 cparasitic c=100f
 XRD2 d2_src d2 0 rppd w=0.5u l=2u b=0 m=1
+XCWD2 d2 0 cparasitic c=100f
 XRD3 d3_src d3 0 rppd w=0.5u l=2u b=0 m=1
+XCWD3 d3 0 cparasitic c=100f
 XRD4 d4_src d4 0 rppd w=0.5u l=2u b=0 m=1
+XCWD4 d4 0 cparasitic c=100f
 XRD5 d5_src d5 0 rppd w=0.5u l=2u b=0 m=1
+XCWD5 d5 0 cparasitic c=100f
 XRD6 d6_src d6 0 rppd w=0.5u l=2u b=0 m=1
+XCWD6 d6 0 cparasitic c=100f
 XRD7 d7_src d7 0 rppd w=0.5u l=2u b=0 m=1
+XCWD7 d7 0 cparasitic c=100f
 
-* power-down low, switch closed through its level shifter
-VPD pd_src 0 0
-VSW sw_src 0 {dvdd}
+* power-down released at 0.2 us, so that the run starts from the operating point in power-down,
+* which solves more surely than the active one; the switch closes through its level shifter
+* at 3 us, once the buffer is awake, as the sequencer would close it
+VPD pd_src 0 PWL(0 {dvdd} 0.2u {dvdd} 0.201u 0)
+VSW sw_src 0 PWL(0 0 3u 0 3.001u {dvdd})
 XRPD pd_src pd 0 rppd w=0.5u l=2u b=0 m=1
+XCWPD pd 0 cparasitic c=100f
 XRSW sw_src swen 0 rppd w=0.5u l=2u b=0 m=1
+XCWSW swen 0 cparasitic c=100f
 
 XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd swen vout bgood_n pulvid_analog
 

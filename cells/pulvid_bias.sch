@@ -252,3 +252,27 @@ C {sg13g2_pr/cap_cpara.sym} 1200 2500 0 0 {name=C4 model=cparasitic C=10f spicep
 C {devices/lab_pin.sym} 1200 2470 0 0 {name=l147 lab=VN}
 C {devices/lab_pin.sym} 1200 2530 0 0 {name=l148 lab=VSS}
 T {estimate, gate line} 1260 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 2500 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2470 0 0 {name=l149 lab=H}
+C {devices/lab_pin.sym} 1600 2530 0 0 {name=l150 lab=VSS}
+T {estimate, comparator node} 1660 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 2500 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2470 0 0 {name=l151 lab=GB}
+C {devices/lab_pin.sym} 2000 2530 0 0 {name=l152 lab=VSS}
+T {estimate, comparator node} 2060 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 2500 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 2470 0 0 {name=l153 lab=C}
+C {devices/lab_pin.sym} 2400 2530 0 0 {name=l154 lab=VSS}
+T {estimate, start-up sense} 2460 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 2500 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2800 2470 0 0 {name=l155 lab=X}
+C {devices/lab_pin.sym} 2800 2530 0 0 {name=l156 lab=VSS}
+T {estimate, start-up gate} 2860 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 2500 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 3200 2470 0 0 {name=l157 lab=G1}
+C {devices/lab_pin.sym} 3200 2530 0 0 {name=l158 lab=VSS}
+T {estimate, stack node} 3260 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3600 2500 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 3600 2470 0 0 {name=l159 lab=HX}
+C {devices/lab_pin.sym} 3600 2530 0 0 {name=l160 lab=VSS}
+T {estimate, stack node} 3660 2540 0 0 0.2 0.2 {}

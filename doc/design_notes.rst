@@ -25,7 +25,7 @@ Code level shifters drew 471 uA with DVDD absent
 
 Macro runs stopped at the initial operating point
    wake at slow_cold and function at typical stopped with the transient operating point failing, in power-down with the string and TAP floating behind open switches.
-   The clocked benches now ramp both supplies and the references from 0 V in 1 us, which is a power-on from rest, and release PD at 3 us.
+   The clocked benches then ramped both supplies and the references from 0 V. Power-down now selects code 0 with the bottom cut switch on, so the string and TAP no longer float, and the benches start from the operating point in power-down (see the last entry).
 
 Time step too small at clock edges
    The clocked benches stopped at a clock edge with a time step of 1e-20 s, reported on the PD, CLK or sequencer nodes, when the largest step was 10 or 20 ns.
@@ -136,4 +136,13 @@ Mid-code points took 37 s each
 
 Clocked runs stopped with a longer time step
    With a largest step of 20 or 50 ns the clocked benches stopped with a time step too small at clock edges and just after the power-down edges (wake at typical sample 1 and at fast and cold, supplies_modes at typical and slow_cold). Driving the DVDD-level pins from kit buffers (sg13g2_buf_2) in place of the 1.2 kohm rppd let some of those runs complete at 20 ns, but then three of ten wake runs and the function run at fast_hot stopped even at 5 ns, each on the inner node of the PD pin's buffer; with sg13g2_buf_1, the rppd or an ideal source on that pin the same run completed.
-   The pins keep their rppd drivers, the clocked benches keep a largest step of 5 ns, with which the first landing's runs completed, and DVDD ramps up before AVDD, because one mismatch sample (wake, slow_cold, buffered pins) stopped during a ramp of both supplies together and completed with DVDD first.
+   The pins keep their rppd drivers, and the clocked benches keep a largest step of 5 ns, with which the first landing's runs completed.
+
+Runs stopped during supply ramps at -40 C, and on the extracted core
+   With the extracted core in every macro bench, the whole sign-off run lost 12 of 37 rows to stopped runs. wake at slow_cold (all six runs) and power at 125 C stopped while DVDD ramped from 0 V ahead of AVDD (on pd, clk or vrefh, near DVDD = 0.4 V), function at slow_hot and supplies_modes at slow_cold stopped 26 to 60 ns after a power-down edge, and the settle operating point, active from the start, failed at typical.
+   The macro benches now start from the operating point in power-down with both supplies up, which is also the state that a long power-down approaches, and the DVDD-first case starts from the operating point with DVDD alone before AVDD ramps. The settle operating point at -40 C then still failed with a singular matrix and NaN everywhere, because the bias resistor chain behind its cut switches and VOUT at the first Newton step have no DC path, so every node now carries 1 Tohm to ground (ngspice rshunt), which adds at most 3.6 pA a node to the currents.
+
+Runs stopped where the sequencer's flops switched
+   After that, runs still stopped within a few ns of a flop event: the reset of the sequencer released as BGOOD rose (wake, slow_cold, 2.15 us), asserted as BGOOD fell in the AVDD dip (supplies_modes, slow_cold, 10.41 us), and at clock edges (power, typical, 2.5 us, and wake, fast_hot, 3.5 us). The node that ngspice named (pd, clk, refh_pin) is only the first of many that failed to converge, and 100 fF on the pins or 5 fF on the BGOOD comparator's nodes moved the stops without ending them.
+   The kit's standard-cell netlists and the leaf schematics have no wiring capacitance on their internal nodes, so the stack and latch nodes in the flops carry junction charge alone. Every node now gets 0.5 fF of wiring (ngspice cshunt). With it the stopped cases complete, including the old DVDD ramp from 0 V at slow_cold, and the whole run met every row, but the wake runs take 1.65 times as long (307 s against 185 s at typical). The pins keep 100 fF of route and the comparator nodes their estimates.
+   The trapezoidal rule without cshunt also completed each stopped case when run alone, and ran a wake-up in 148 s, but a whole run with it stopped at clock edges in three power runs (4.25 us) and in the wake-up at slow_hot (2.16 us), so the gear method with cshunt stays.

@@ -117,7 +117,7 @@ Review of the first landing
    * - L3
      - Four review runs stopped with a time step too small: the full-scale fall at fast and cold, the re-wake after a power-down pulse at slow_cold, a wake-up after a long power-down at fast and cold, and an AVDD dip at slow_cold.
      - serious
-     - Break-before-make and code 0 in power-down remove the reference kick. Every reference pin has 54 ohm and 5 pF, and every DVDD-level pin is driven by a kit buffer, because a kit rppd between a 1 ns source edge and the clock pin stopped runs at clock edges. The clocked benches keep a largest step of 20 ns.
+     - Break-before-make and code 0 in power-down remove the reference kick. Every reference pin has 54 ohm and 5 pF. The macro benches start from the operating point in power-down with both supplies up (the DVDD-first case from DVDD alone), because supply ramps from 0 V at -40 C stopped runs, and take steps of at most 5 ns where the logic switches. Each node carries 0.5 fF of wiring, which the standard cells' netlists leave out and without which runs stopped where the sequencer's flops switched, and 1 Tohm to ground, because nodes with no DC path in power-down (the bias resistor chain behind its cut switches) made the operating point singular at -40 C.
      - settle_fast_cold and wake_fast_cold (fast_hot at -40 C), pulse_count, dip_ready, dip_switch, dip_vout and modes_ready_error (supplies_modes, slow_cold) in CI.
    * - L4
      - The stability bench set its input at 0.8 V only, while the margin is lowest at 0.3 V.
@@ -137,7 +137,7 @@ Review of the first landing
    * - L7
      - The wake bench released power-down 2 us after the supplies rose, and the mode cases and the wake-up with mismatch were not run.
      - minor
-     - Power-down is held for 10 us; the supplies benches cover the power-down pulse, the AVDD dip and a slow AVDD ramp with DVDD first.
+     - The wake bench starts from the operating point in power-down, which is the state that a long power-down approaches, with every node at its power-down level. The supplies benches cover the power-down pulse, the AVDD dip and a slow AVDD ramp with DVDD first.
      - wake at every corner, wake_mismatch (slow_cold, 5 samples) and the supplies rows in CI; make modes at every corner.
    * - L8
      - No reference current bound can hold even with break-before-make, because a full-scale step recharges TAP and the column lines through the string's end rows, and a string left with every select off would float in power-down.
