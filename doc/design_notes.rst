@@ -146,3 +146,7 @@ Runs stopped where the sequencer's flops switched
    After that, runs still stopped within a few ns of a flop event: the reset of the sequencer released as BGOOD rose (wake, slow_cold, 2.15 us), asserted as BGOOD fell in the AVDD dip (supplies_modes, slow_cold, 10.41 us), and at clock edges (power, typical, 2.5 us, and wake, fast_hot, 3.5 us). The node that ngspice named (pd, clk, refh_pin) is only the first of many that failed to converge, and 100 fF on the pins or 5 fF on the BGOOD comparator's nodes moved the stops without ending them.
    The kit's standard-cell netlists and the leaf schematics have no wiring capacitance on their internal nodes, so the stack and latch nodes in the flops carry junction charge alone. Every node now gets 0.5 fF of wiring (ngspice cshunt). With it the stopped cases complete, including the old DVDD ramp from 0 V at slow_cold, and the whole run met every row, but the wake runs take 1.65 times as long (307 s against 185 s at typical). The pins keep 100 fF of route and the comparator nodes their estimates.
    The trapezoidal rule without cshunt also completed each stopped case when run alone, and ran a wake-up in 148 s, but a whole run with it stopped at clock edges in three power runs (4.25 us) and in the wake-up at slow_hot (2.16 us), so the gear method with cshunt stays.
+
+Re-wake after the power-down pulse stopped at typical (open)
+   make modes ran the supplies benches at the four corners. supplies_modes at typical stopped with a time step too small at 5.19 us, 94 ns after the 300 ns power-down pulse ended, on vrefh, while slow_cold, slow_hot and fast_hot completed with every row met. The case is listed in doc/modes.rst and in the pending list. CI runs the bench at slow_cold, where the bias restarts slowest.
+
