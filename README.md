@@ -7,99 +7,126 @@ Its headline figures are an untrimmed mid-code error within 6 mV, guaranteed mon
 
 Two techniques set pulvid apart:
 
-- **The output switch is the load-isolation resistor.** The buffer takes its feedback at VFB, ahead of the output transmission gate, so the switch's 1 to 3 kohm isolates the 20 pF load from the loop and adds a left-half-plane zero with it. A class-AB output stage gives both edges far more than its 23 uA quiescent current. A 2.2 pF Miller capacitor and a 14 uA tail then settle a full-scale step in about 0.5 us at typical.
-- **The wake-up is gated by the bias itself.** The bias reports BGOOD once its current is up and AVDD has headroom for the input pair at code 255. The sequencer counts eight CLK cycles only after PD is released and BGOOD is high, so the switch never closes on an unbiased buffer. PD and SWEN pass through fail-safe level shifters, so a missing DVDD holds the macro in power-down with the switch open, and the code shifters' outputs are held low in power-down.
+- **The output switch is the load-isolation resistor.** The buffer takes its feedback at VFB, ahead of the output transmission gate, so the switch's 1 to 3 kohm isolates the 20 pF load from the loop and adds a left-half-plane zero with it. A class-AB output stage gives both edges far more than its 23 uA quiescent current, and a 3.0 pF Miller capacitor with a 14 uA tail settles a full-scale step in about 0.5 us at typical.
+- **The wake-up is gated by the bias itself.** The bias reports BGOOD once its current is up and AVDD has headroom for the input pair at code 255. The sequencer counts eight CLK cycles only after PD is released and BGOOD is high, closes the switch, and raises READY four cycles later, so the switch never closes on an unbiased buffer and READY never rises on a slewing output. PD and SWEN pass through fail-safe level shifters, so a missing DVDD holds the macro in power-down with the switch open.
+
+The tap matrix switches break before they make: the decoder's predecode gates fall fast and rise 5 to 14 ns late, so the string is never shorted through two selects. In power-down the decoder selects code 0 and only the top cut switch opens, so the string, the column lines and TAP rest at VREFL. The string and matrix are drawn in Magic, with the 16 rows of the serpentine placed in an order that cancels a linear gradient in both directions, and every macro bench simulates the extracted core.
 
 The analog blocks use sg13_hv devices on AVDD (3.0 to 3.6 V). The code, PD and the 4 MHz clock arrive on DVDD (1.08 to 1.32 V).
 
 ## Block diagram
 
 ```
- D[7:0] --> lshift x8 ------------> decode --ROW/ROWB[15:0], COL/COLB[15:0]--+
-                                                                             v
- VREFH --> cut --+-- string, 256 x rppd, 16 serpentine rows --+--> cut --> VREFL
-                 |            core: string + TG matrix        |
-                 +------------------- TAP --------------------+
-                                       |
-                                       v
+ D[7:0] --> lshift x8 --> decode (break-before-make) --ROW/ROWB[15:0], COL/COLB[15:0]--+
+                                                                                      v
+ VREFH --> cut --+-- string, 256 x rppd, 16 rows in gradient-cancelling order --+--> cut (held on) --> VREFL
+                 |                core: string + TG matrix, drawn               |
+                 +------------------------------ TAP ---------------------------+
+                                                  |
+                                                  v
         bias --IBIAS--> buffer (Miller, class-AB) --VFB--> output switch --> VOUT (20 pF)
          |  ^           feedback taken at VFB                 pull-down to VSS while open
- PD --> inv --> lshift (fail-safe) --EN--> cut switches, clamps
+ PD --> inv --> lshift (fail-safe) --EN--> top cut switch, clamps, code 0 in power-down
          +--BGOOD--> dshift --BGOOD_N--+
  PD, CLK ------------------------------+--> seq (DVDD) --SWEN--> lshift (fail-safe)
-                                                  +--READY
+                                                  +--READY, four cycles after SWEN
 ```
+
+![The core as drawn](doc/pulvid_core.png)
 
 ## Results
 
-The figures below come from the whole sign-off run of `signoff/pulvid.toml` on 2026-12-25 (`make test`), copied from its `spec/table.md`. Every figure comes from the schematics (xschem netlists of the leaf cells and the hand-written and generated SPICE above them), at the four corners of the locked limits, with fixed-seed mismatch where a row asks for samples. Nothing is drawn or extracted yet. The rows that are not measured stand in `signoff/pending`, so the verdict is SIGNOFF OPEN.
+The figures below come from the whole sign-off run of both configurations on a clean clone of commit b8d7524 (`.ci/run`, 2026-12-25), copied from the `spec/table.md` of each. In the macro rows (`signoff/pulvid.toml`) the leaf blocks, the decoder and the sequencer's kit cells are simulated from their schematic netlists, and the string with its tap matrix from the drawn core with its extracted wiring capacitance; signoff labels these rows "on the schematic". The core row (`signoff/pulvid_core.toml`) simulates the extracted core alone. Every figure is the worst over the four corners of the locked limits, with fixed-seed mismatch where a row asks for samples. The rows that are not measured stand in `signoff/pending`, so the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| \|DNL\| over all codes, at the core output | at most 0.5 LSB | 0.025974 LSB | slow_hot sample 3 | met on the schematic |
-| \|INL\| over all codes, endpoint fit, at VOUT | at most 1 LSB | 0.10738 LSB | slow_cold sample 3 | met on the schematic |
-| \|INL\| stretch goal | at most 0.5 LSB | 0.10738 LSB | slow_cold sample 3 | met on the schematic (stretch) |
-| output error at code 128, mean and 3 sigma of 30 mismatch runs | at least -6, at most 6 mV | -4.1318 mV | slow_hot, 3sigma of 30 samples | met on the schematic |
-| full-scale step into 20 pF, to within 0.5 LSB | at most 2 us | 0.66654 us | slow_hot | met on the schematic |
-| wake-up from power-down to within 0.5 LSB at code 200, bias start-up included | at most 10 us | 3.0172 us | slow_hot | met on the schematic |
-| wake-up stretch goal | at most 5 us | 3.0172 us | slow_hot | met on the schematic (stretch) |
-| power-down current, AVDD plus both reference pins, at 3.6 V and 125 C | at most 200 nA | 43.641 nA | fast_hot temp=125 vdd=3.6 | met on the schematic |
-| DVDD leakage in power-down at 3.6 V and 125 C, reported | no limit nA | 114.09 nA | typical temp=125 vdd=3.6 | measured on the schematic (stretch) |
-| active current, AVDD plus both reference pins | at most 100 uA | 67.068 uA | typical | met on the schematic |
-| whole macro with its sequencer, settled error at 16 codes, typical | at most 1 LSB | 0.34654 LSB | typical | met on the schematic |
-| whole macro with its sequencer, settled error at 16 codes | at most 1.5 LSB | 0.51532 LSB | slow_hot | met on the schematic |
-| buffer loop phase margin, output switch closed at 20 pF and open | at least 50 deg | 62.562 deg | slow_cold | met on the schematic |
-| bias start-up after a slow supply ramp and after power-down | at most 5 us | 0.12195 us | slow_hot | met on the schematic |
-| real-number model against the transistors, settled output at 16 codes | at most 0.3 LSB | | | not measured, pending |
-| sequencer self-checking bench around the model, failures | at most 0 | | | not measured, pending |
-| reset test in Icarus, unknown outputs | at most 0 | | | not measured, pending |
-| sequencer setup slack, worst of slow and fast with 5% derate | at least 0 ns | | | not measured, pending |
-| sequencer hold slack, worst of slow and fast with 5% derate | at least 0 ns | | | not measured, pending |
-| sequencer routing violations | at most 0 | | | not measured, pending |
-| AVDD ramped to 3.6 V in 10 us with DVDD at 0 V: power-down stays asserted (EN) | at most 0.3 V | 0.071973 V | slow_cold vdd=3.6 sample 4 | met on the schematic |
-| AVDD ramped with DVDD at 0 V: the output switch stays open | at most 0.3 V | 0.012803 V | slow_cold vdd=3.6 sample 4 | met on the schematic |
-| AVDD ramped with DVDD at 0 V: VOUT stays near VSS | at most 10 mV | 0.18422 mV | slow_cold vdd=3.6 sample 4 | met on the schematic |
-| AVDD ramped with DVDD at 0 V: AVDD and reference current after the ramp | at most 200 nA | 76.661 nA | fast_hot vdd=3.6 sample 3 | met on the schematic |
-| BGOOD rises below the lowest AVDD on a 1 ms ramp | at most 3 V | 2.7913 V | slow_hot | met on the schematic |
-| BGOOD rises above the AVDD at which a code-255 input stage has its tail current | at least 0 V | 0.092901 V | slow_cold | met on the schematic |
+| \|DNL\| over all codes, at the core output | at most 0.5 LSB | 0.021681 LSB | slow_hot sample 4 | met on the schematic |
+| \|INL\| over all codes, endpoint fit, at VOUT | at most 1 LSB | 0.10973 LSB | fast_hot sample 5 | met on the schematic |
+| \|INL\| stretch goal | at most 0.5 LSB | 0.10973 LSB | fast_hot sample 5 | met on the schematic (stretch) |
+| output error at code 128, mean and 3 sigma of 30 mismatch runs | at least -6, at most 6 mV | -3.7173 mV | slow_hot, 3sigma of 30 samples | met on the schematic |
+| full-scale step into 20 pF, to within 0.5 LSB | at most 2 us | 0.79255 us | slow_hot | met on the schematic |
+| wake-up from power-down to within 0.5 LSB at code 200, bias start-up included | at most 10 us | 3.09 us | slow_hot | met on the schematic |
+| wake-up stretch goal | at most 5 us | 3.09 us | slow_hot | met on the schematic (stretch) |
+| power-down current, AVDD plus both reference pins, at 3.6 V and 125 C | at most 200 nA | 48.913 nA | fast_hot temp=125 vdd=3.6 | met on the schematic |
+| DVDD leakage in power-down at 3.6 V and 125 C, reported | no limit | 829.33 nA | fast_hot temp=125 vdd=3.6 (152.72 nA at typical) | measured on the schematic, reported only |
+| active current, AVDD plus both reference pins | at most 100 uA | 67.078 uA | typical | met on the schematic |
+| whole macro with its sequencer, settled error at 16 codes, typical | at most 1 LSB | 0.34744 LSB | typical | met on the schematic |
+| whole macro with its sequencer, settled error at 16 codes | at most 1.5 LSB | 0.50948 LSB | slow_hot | met on the schematic |
+| buffer loop phase margin, output switch closed at 20 pF and open | at least 50 deg | 68.159 deg | slow_cold | met on the schematic |
+| bias start-up after a slow supply ramp and after power-down | at most 5 us | 0.09092 us | slow_hot | met on the schematic |
+| real-number model against the transistors, settled output at 16 codes | at most 0.3 LSB |  |  | not measured, pending |
+| sequencer self-checking bench around the model, failures | at most 0 |  |  | not measured, pending |
+| reset test in Icarus, unknown outputs | at most 0 |  |  | not measured, pending |
+| sequencer setup slack, worst of slow and fast with 5% derate | at least 0 ns |  |  | not measured, pending |
+| sequencer hold slack, worst of slow and fast with 5% derate | at least 0 ns |  |  | not measured, pending |
+| sequencer routing violations | at most 0 |  |  | not measured, pending |
+| AVDD ramped to 3.6 V in 10 us with DVDD at 0 V: power-down stays asserted (EN) | at most 0.3 V | 0.076792 V | slow_cold vdd=3.6 sample 1 | met on the schematic |
+| AVDD ramped with DVDD at 0 V: the output switch stays open | at most 0.3 V | 0.012589 V | slow_cold vdd=3.6 sample 4 | met on the schematic |
+| AVDD ramped with DVDD at 0 V: VOUT stays near VSS | at most 10 mV | 0.18538 mV | slow_cold vdd=3.6 sample 2 | met on the schematic |
+| AVDD ramped with DVDD at 0 V: AVDD and reference current after the ramp | at most 200 nA | 82.124 nA | fast_hot vdd=3.6 sample 2 | met on the schematic |
+| BGOOD rises below the lowest AVDD on a 1 ms ramp | at most 3 V | 2.7928 V | slow_hot | met on the schematic |
+| BGOOD rises above the AVDD at which a code-255 input stage has its tail current | at least 0 V | 0.094488 V | slow_cold | met on the schematic |
+| 300 ns power-down pulse in the count: the switch closes a full count after it, the synchroniser's two cycles and eight more, less one clock phase | at least 2.25 us | 2.4013 us | slow_cold | met on the schematic |
+| AVDD at 1.2 V for 5 us while active: READY low | at most 0.3 V | 9.082e-05 V | slow_cold | met on the schematic |
+| AVDD at 1.2 V for 5 us while active: the output switch open | at most 0.3 V | 9.035e-05 V | slow_cold | met on the schematic |
+| AVDD at 1.2 V for 5 us while active: VOUT held at VSS | at most 10 mV | 4.7142e-05 mV | slow_cold | met on the schematic |
+| DVDD first, power-down pulse and AVDD dip: VOUT within 0.5 LSB whenever READY is high, but for the AVDD fall itself (reported as excluded_error_lsb) | at most 0.5 LSB | 0.24211 LSB | slow_cold | met on the schematic |
+| AVDD ramped slowly through the bias-good trip at code 255: VOUT within 0.5 LSB of its value at 3.0 V wherever BGOOD, and so READY, can be high | at most 0.5 LSB | 0.21382 LSB | slow_cold | met on the schematic |
+| full-scale step into 20 pF, to within 0.5 LSB, fast and cold | at most 2 us | 0.42031 us | fast_hot temp=-40 | met on the schematic |
+| buffer loop phase margin at inputs of 0.3, 0.8 and 1.3 V, fast and cold | at least 50 deg | 64.61 deg | fast_hot temp=-40 | met on the schematic |
+| wake-up from the operating point in power-down, fast and cold | at most 10 us | 2.7773 us | fast_hot temp=-40 | met on the schematic |
+| wake-up from power-down at code 200 with mismatch, slow_cold | at most 10 us | 2.8016 us | slow_cold sample 1 | met on the schematic |
+| VOUT error at code 200 when READY rises after the wake-up | at least -0.5, at most 0.5 LSB | -0.37786 LSB | slow_hot | met on the schematic |
+| codes whose row and column selects are not exactly that code's one-hot pattern, at DC | at most 0 | 0 | typical | met on the schematic |
+| least time from one select opening to another of its group closing, over code steps, skewed bits and the release from power-down | at least 1 ns | 6.3532 ns | typical | met on the schematic |
+| last code pin edge to the new row and column selects at 90 % of AVDD | at most 50 ns | 24.464 ns | slow_hot | met on the schematic |
+| \|DNL\| over all codes of the extracted core | at most 0.5 LSB | 0.018189 LSB | slow_hot sample 4 | met on the extracted core |
 
 ### Run time
 
-A whole `make test` on 8 cores took 33 minutes of wall time and 172 CPU-minutes in the sign-off run of 2026-12-25, taken from the start and end times of each ngspice run. The function bench then started twelve minutes in, and it now comes first. The linearity bench has since moved to the KLU solver, which the CPU time below does not include.
+The `.ci/run` above took 30.0 minutes of wall time on 8 cores, with one extra simulation running beside it for eleven of them. The macro's rows took 23.9 minutes (173 CPU-minutes) and its two faults 5.9 minutes, and the build, the unit tests and the core's configuration (DRC, LVS, extraction and the core bench, which ran beside the macro) the rest. The table gives each bench's runs, taken from the start and end times of each ngspice run, each on one thread.
 
 | Bench | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|
-| function | 4 | 45.3 | 11.5 |
-| midcode | 120 | 42.2 | 3.6 |
-| linearity | 20 | 21.4 | 4.0 |
-| power | 5 | 16.9 | 3.5 |
-| wake | 4 | 14.1 | 3.8 |
-| supplies_dvdd_absent | 20 | 13.6 | 1.2 |
-| startup | 4 | 5.8 | 1.5 |
-| settle | 4 | 2.1 | 0.5 |
-| bias_headroom | 4 | 1.2 | 0.3 |
-| stability | 4 | 0.2 | 0.1 |
-| planted fault (function at typical) | 1 | 9.9 | 9.9 |
+| wake | 10 | 55.0 | 6.2 |
+| power | 5 | 23.5 | 4.9 |
+| function | 4 | 22.9 | 5.9 |
+| midcode | 120 | 19.0 | 0.4 |
+| decode_gap | 4 | 13.9 | 3.7 |
+| linearity | 20 | 11.0 | 0.7 |
+| supplies_modes | 1 | 8.9 | 8.9 |
+| supplies_dvdd_absent | 20 | 6.7 | 0.5 |
+| settle | 5 | 4.7 | 1.0 |
+| startup | 4 | 4.1 | 1.1 |
+| decode | 4 | 1.3 | 0.4 |
+| bias_headroom | 4 | 1.1 | 0.3 |
+| supplies_ramp | 1 | 0.6 | 0.6 |
+| stability | 5 | 0.4 | 0.1 |
+| planted fault, rows 8 and 9 (function at typical) | 1 | 5.8 | 5.8 |
+
+The clocked benches (wake, power, function, supplies_modes) take steps of at most 5 ns where the logic switches, and every node carries 0.5 fF of wiring (see the design notes), which makes them the longest.
 
 ## Commands
 
-Build every view from source into `build/` (xschem netlists of the leaf cells, the core netlist check, and the sequencer synthesised onto sg13g2_stdcell):
+Build every view from source into `build/` (xschem netlists of the leaf cells, the core netlist and its drawn layout, and the sequencer synthesised onto sg13g2_stdcell):
 
 ```
 make
 ```
 
-Simulate the whole macro at typical and print its settled transfer at the 16 function codes:
+Simulate the whole macro at typical and print its settled transfer at the 16 function codes (`vout_N_v` and `error_N_lsb` for each code N):
 
 ```
 signoff sim signoff/pulvid.toml function --corner typical --samples 0
 ```
 
-Run the tests (the measurement tests, then `signoff run` whole on each configuration in `signoff/`, then the pending list):
+Run the tests: the measurement tests, the drawn core's rule and gradient figures, then `signoff run` whole on each configuration in `signoff/`, and the pending list:
 
 ```
 make test
 ```
+
+Outside CI, `make crossings` runs each block's shortest bench and the macro's settle, wake and linearity benches at the crossings of the specification's ranges and writes `doc/crossings.rst`, `make modes` runs the supplies benches at every corner and the wake-up at four clock phases and writes `doc/modes.rst`, `make picture` draws `doc/pulvid_core.png`, and `make rules GDS=... CELL=...` measures LU.b and the wide-metal spacing of a layout.
 
 ## Ports
 
@@ -108,12 +135,12 @@ make test
 | AVDD | supply | 3.0 to 3.6 V | analog supply |
 | DVDD | supply | 1.08 to 1.32 V | logic supply |
 | VSS | ground | | common ground and substrate |
-| VREFH, VREFL | input | 1.3 V, 0.3 V | string ends |
+| VREFH, VREFL | input | 1.3 V, 0.3 V | string ends, each from a source of about 54 ohm with 5 pF at the pin |
 | D7 to D0 | input | DVDD | code, straight binary |
 | PD | input | DVDD | power-down, high is down |
 | CLK | input | DVDD | 4 MHz sequencer clock |
 | VOUT | output | 0.3 to 1.3 V | setpoint, 20 pF load, held at VSS while disconnected |
-| READY | output | DVDD | high once VOUT is connected |
+| READY | output | DVDD | high four clock cycles after VOUT is connected |
 
 The subcircuit is `pulvid AVDD DVDD VSS VREFH VREFL D7 D6 D5 D4 D3 D2 D1 D0 PD CLK VOUT READY` in `spice/pulvid.spice`.
 
@@ -121,22 +148,26 @@ The subcircuit is `pulvid AVDD DVDD VSS VREFH VREFL D7 D6 D5 D4 D3 D2 D1 D0 PD C
 
 | Path | Contents |
 |---|---|
-| `cells/` | leaf cells in xschem, schematic and symbol: gates, transmission gate, level shifters, bias, buffer |
-| `spice/pulvid_decode.spice` | row and column decoder over the hv gates, hand-written |
+| `cells/` | leaf cells in xschem, schematic and symbol: gates, predecode gate, transmission gate, level shifters, bias, buffer |
 | `spice/pulvid_core.spice` | string, tap matrix and cut switches, typed out by `spice/gen_pulvid_core.py` |
-| `spice/pulvid_analog.spice`, `spice/pulvid.spice` | the analog section and the macro, hand-written |
+| `spice/pulvid_decode.spice`, `pulvid_path.spice`, `pulvid_dac.spice`, `pulvid_analog.spice`, `pulvid.spice` | decoder, signal path, converter, analog section and macro, hand-written |
+| `layout/` | the core drawn in Magic Tcl (`pulvid_core.tcl`), the extraction-block step and the picture script |
 | `rtl/pulvid_seq.sv`, `scripts/synth_seq.*` | wake-up sequencer and its synthesis to kit cells |
-| `benches/` | ngspice testbenches and `measure.py`, which turns their waveforms into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `benches/` | ngspice testbenches and the scripts that turn their waveforms into figures |
+| `scripts/` | crossings and modes runner, layout rule and gradient measurements |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurement scripts, their cases, and the planted faults |
+| `doc/` | design review, design notes, crossings and mode runs, core picture |
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: `signoff run` judges every row at every corner. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`. |
+| signoff | the project's sign-off: `signoff run` judges every row at every corner, and the core's DRC, LVS and extraction. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`. |
 | ngspice 45 | every simulation, with the IHP SG13G2 models under `PDK_ROOT` |
 | xschem | netlists of the leaf cells |
+| Magic | the core layout, written from Tcl |
+| KLayout, with its Python module in `PYTHON_EXE` | the core picture and the layout rule measurements |
 | yosys (with read_slang) | synthesis of the sequencer |
 | Python 3 | the core netlist writer, the bench measurements and their tests |
 | GNU make | the build |
