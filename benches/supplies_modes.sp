@@ -4,8 +4,8 @@ pulvid DVDD first, power-down pulse and AVDD dip
 
 * DVDD up from the start, AVDD from 1 to 3 us with power-down already released
 * AVDD then dips to 1.2 V from 10 to 17 us, falling in 1 us and held for 5 us.
-* The run starts from the operating point with DVDD alone, since a DVDD ramp from 0 V at
-* -40 C leaves the logic's nodes without a conducting device for hundreds of ns.
+* The run starts from the operating point with DVDD alone, because a DVDD ramp from 0 V
+* stopped runs at -40 C, where the logic's nodes have no conducting device for hundreds of ns.
 VAVDD avdd 0 PWL(0 0 1u 0 3u {vdd} 10u {vdd} 11u 1.2 16u 1.2 17u {vdd})
 VDVDD dvdd 0 {dvdd}
 
