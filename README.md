@@ -36,7 +36,7 @@ The analog blocks use sg13_hv devices on AVDD (3.0 to 3.6 V). The code, PD and t
 
 ## Results
 
-The figures below come from the whole sign-off run of both configurations on a clean clone of commit b8d7524 (`.ci/run`, 2026-12-25), copied from the `spec/table.md` of each. In the macro rows (`signoff/pulvid.toml`) the leaf blocks, the decoder and the sequencer's kit cells are simulated from their schematic netlists, and the string with its tap matrix from the drawn core with its extracted wiring capacitance; signoff labels these rows "on the schematic". The core row (`signoff/pulvid_core.toml`) simulates the extracted core alone. Every figure is the worst over the four corners of the locked limits, with fixed-seed mismatch where a row asks for samples. The rows that are not measured stand in `signoff/pending`, so the verdict is SIGNOFF OPEN.
+The figures below come from the whole sign-off run of both configurations on a clean clone of commit 7fae6ea (`.ci/run`, 2026-12-25), copied from the `spec/table.md` of each. In the macro rows (`signoff/pulvid.toml`) the leaf blocks, the decoder and the sequencer's kit cells are simulated from their schematic netlists, and the string with its tap matrix from the drawn core with its extracted wiring capacitance; signoff labels these rows "on the schematic". The core row (`signoff/pulvid_core.toml`) simulates the extracted core alone. Every figure is the worst over the four corners of the locked limits, with fixed-seed mismatch where a row asks for samples. The rows that are not measured stand in `signoff/pending`, so the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -84,25 +84,25 @@ The figures below come from the whole sign-off run of both configurations on a c
 
 ### Run time
 
-The `.ci/run` above took 30.0 minutes of wall time on 8 cores, with one extra simulation running beside it for eleven of them. The macro's rows took 23.9 minutes (173 CPU-minutes) and its two faults 5.9 minutes, and the build, the unit tests and the core's configuration (DRC, LVS, extraction and the core bench, which ran beside the macro) the rest. The table gives each bench's runs, taken from the start and end times of each ngspice run, each on one thread.
+The `.ci/run` above took 27.7 minutes of wall time on 8 cores. The macro's rows took 21.7 minutes (157 CPU-minutes) and its two faults 5.8 minutes, and the build, the unit tests and the core's configuration (DRC, LVS, extraction and the core bench, which ran beside the macro) the rest. The table gives each bench's runs, taken from the start and end times of each ngspice run, each on one thread.
 
 | Bench | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|
-| wake | 10 | 55.0 | 6.2 |
-| power | 5 | 23.5 | 4.9 |
-| function | 4 | 22.9 | 5.9 |
-| midcode | 120 | 19.0 | 0.4 |
-| decode_gap | 4 | 13.9 | 3.7 |
-| linearity | 20 | 11.0 | 0.7 |
-| supplies_modes | 1 | 8.9 | 8.9 |
+| wake | 10 | 50.0 | 5.3 |
+| function | 4 | 22.0 | 5.8 |
+| power | 5 | 19.9 | 4.1 |
+| midcode | 120 | 15.1 | 0.3 |
+| decode_gap | 4 | 13.9 | 3.6 |
+| linearity | 20 | 9.7 | 0.6 |
+| supplies_modes | 1 | 9.1 | 9.1 |
 | supplies_dvdd_absent | 20 | 6.7 | 0.5 |
-| settle | 5 | 4.7 | 1.0 |
-| startup | 4 | 4.1 | 1.1 |
-| decode | 4 | 1.3 | 0.4 |
+| settle | 5 | 4.0 | 0.8 |
+| startup | 4 | 3.9 | 1.0 |
+| decode | 4 | 1.3 | 0.3 |
 | bias_headroom | 4 | 1.1 | 0.3 |
 | supplies_ramp | 1 | 0.6 | 0.6 |
 | stability | 5 | 0.4 | 0.1 |
-| planted fault, rows 8 and 9 (function at typical) | 1 | 5.8 | 5.8 |
+| planted fault, rows 8 and 9 (function at typical) | 1 | 5.7 | 5.7 |
 
 The clocked benches (wake, power, function, supplies_modes) take steps of at most 5 ns where the logic switches, and every node carries 0.5 fF of wiring (see the design notes), which makes them the longest.
 
