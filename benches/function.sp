@@ -15,15 +15,15 @@ XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
 * codes through 1.2 kohm drivers and 100 fF of route
-* code schedule 0:0,8.5e-06:1,9.15e-06:15,9.8e-06:16,1.045e-05:17,1.11e-05:63,1.175e-05:64,1.24e-05:127,1.305e-05:128,1.37e-05:129,1.435e-05:191,1.5e-05:200,1.565e-05:239,1.63e-05:240,1.695e-05:254,1.76e-05:255, typed out by benches/code_pwl.py
-VD0 d0_src 0 PWL(0 0 8.5e-06 0 8.501e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.045e-05 0 1.0451e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.37e-05 0 1.3701e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.76e-05 0 1.7601e-05 {dvdd})
-VD1 d1_src 0 PWL(0 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
-VD2 d2_src 0 PWL(0 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
-VD3 d3_src 0 PWL(0 0 9.15e-06 0 9.151e-06 {dvdd} 9.8e-06 {dvdd} 9.801e-06 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.63e-05 {dvdd} 1.6301e-05 0 1.695e-05 0 1.6951e-05 {dvdd})
-VD4 d4_src 0 PWL(0 0 9.8e-06 0 9.801e-06 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.63e-05 0 1.6301e-05 {dvdd})
-VD5 d5_src 0 PWL(0 0 1.11e-05 0 1.1101e-05 {dvdd} 1.175e-05 {dvdd} 1.1751e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.435e-05 0 1.4351e-05 {dvdd} 1.5e-05 {dvdd} 1.5001e-05 0 1.565e-05 0 1.5651e-05 {dvdd})
-VD6 d6_src 0 PWL(0 0 1.175e-05 0 1.1751e-05 {dvdd} 1.305e-05 {dvdd} 1.3051e-05 0 1.5e-05 0 1.5001e-05 {dvdd})
-VD7 d7_src 0 PWL(0 0 1.305e-05 0 1.3051e-05 {dvdd})
+* code schedule 0:0,6.5e-06:1,7.15e-06:15,7.8e-06:16,8.45e-06:17,9.1e-06:63,9.75e-06:64,1.04e-05:127,1.105e-05:128,1.17e-05:129,1.235e-05:191,1.3e-05:200,1.365e-05:239,1.43e-05:240,1.495e-05:254,1.56e-05:255, typed out by benches/code_pwl.py
+VD0 d0_src 0 PWL(0 0 6.5e-06 0 6.501e-06 {dvdd} 7.8e-06 {dvdd} 7.801e-06 0 8.45e-06 0 8.451e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.17e-05 0 1.1701e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.365e-05 0 1.3651e-05 {dvdd} 1.43e-05 {dvdd} 1.4301e-05 0 1.56e-05 0 1.5601e-05 {dvdd})
+VD1 d1_src 0 PWL(0 0 7.15e-06 0 7.151e-06 {dvdd} 7.8e-06 {dvdd} 7.801e-06 0 9.1e-06 0 9.101e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.235e-05 0 1.2351e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.365e-05 0 1.3651e-05 {dvdd} 1.43e-05 {dvdd} 1.4301e-05 0 1.495e-05 0 1.4951e-05 {dvdd})
+VD2 d2_src 0 PWL(0 0 7.15e-06 0 7.151e-06 {dvdd} 7.8e-06 {dvdd} 7.801e-06 0 9.1e-06 0 9.101e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.235e-05 0 1.2351e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.365e-05 0 1.3651e-05 {dvdd} 1.43e-05 {dvdd} 1.4301e-05 0 1.495e-05 0 1.4951e-05 {dvdd})
+VD3 d3_src 0 PWL(0 0 7.15e-06 0 7.151e-06 {dvdd} 7.8e-06 {dvdd} 7.801e-06 0 9.1e-06 0 9.101e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.235e-05 0 1.2351e-05 {dvdd} 1.43e-05 {dvdd} 1.4301e-05 0 1.495e-05 0 1.4951e-05 {dvdd})
+VD4 d4_src 0 PWL(0 0 7.8e-06 0 7.801e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.235e-05 0 1.2351e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.43e-05 0 1.4301e-05 {dvdd})
+VD5 d5_src 0 PWL(0 0 9.1e-06 0 9.101e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.235e-05 0 1.2351e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.365e-05 0 1.3651e-05 {dvdd})
+VD6 d6_src 0 PWL(0 0 9.75e-06 0 9.751e-06 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.3e-05 0 1.3001e-05 {dvdd})
+VD7 d7_src 0 PWL(0 0 1.105e-05 0 1.1051e-05 {dvdd})
 XRD0 d0_src d0 0 rppd w=0.5u l=2u b=0 m=1
 XCWD0 d0 0 cparasitic c=100f
 XRD1 d1_src d1 0 rppd w=0.5u l=2u b=0 m=1
@@ -41,11 +41,11 @@ XCWD6 d6 0 cparasitic c=100f
 XRD7 d7_src d7 0 rppd w=0.5u l=2u b=0 m=1
 XCWD7 d7 0 cparasitic c=100f
 
-* power-down released at 3 us, 4 MHz clock through the wake-up
-* The clock stops low at 8.5 us, after READY, to keep the run short. The sequencer
+* power-down released at 1 us, 4 MHz clock through the wake-up
+* The clock stops low at 6.5 us, after READY, to keep the run short. The sequencer
 * holds its state without it, and a running clock does not reach VOUT in this netlist.
-VPD pd_src 0 PWL(0 {dvdd} 3u {dvdd} 3.001u 0)
-VCLK clk_src 0 PULSE(0 {dvdd} 2.5u 1n 1n 124n 250n 24)
+VPD pd_src 0 PWL(0 {dvdd} 1u {dvdd} 1.001u 0)
+VCLK clk_src 0 PULSE(0 {dvdd} 0.5u 1n 1n 124n 250n 24)
 XRPD pd_src pd 0 rppd w=0.5u l=2u b=0 m=1
 XCWPD pd 0 cparasitic c=100f
 XRCLK clk_src clk 0 rppd w=0.5u l=2u b=0 m=1
@@ -63,13 +63,13 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 1.825e-05 0 5n
+tran 2n 1.625e-05 0 5n
 wrdata function.txt v(vout)
 
 * ready after wake-up, and still ready at the end
 let half = vecmax(v(dvdd)) / 2
 meas tran ready_at when v(ready)=$&half rise=1
-meas tran ready_end_v find v(ready) at=1.823e-05
+meas tran ready_end_v find v(ready) at=1.623e-05
 let ready_us = ready_at * 1e6
 print ready_us ready_end_v
 .endc

@@ -64,8 +64,8 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .options klu
 * time steps of 5 ns from 0.5 us before the release, where longer steps stopped runs,
 * while the quiet power-down before it runs with steps of up to 100 ns
-VSTEP step 0 PULSE(0 1 1.5u 5n 5n 0 10n 600)
-.tran 2n 7.5u 0 100n
+VSTEP step 0 PULSE(0 1 1.5u 5n 5n 0 10n 500)
+.tran 2n 6.5u 0 100n
 
 .control
 set wr_singlescale
