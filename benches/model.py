@@ -206,11 +206,30 @@ def step_parameters(path, half_supply):
             "slew_fall_v_per_us": -fall * 1e-6, "tau_ns": tau * 1e9}
 
 
-def macro_outputs(text, codes):
-    found = {int(code): float(value) for code, value in re.findall(r"(?m)^macro_code (\d+) (\S+)\s*$", text)}
+def code_values(text, pattern, codes, source):
+    """{code: volts} from the lines that a run printed; each code exactly once, each value finite."""
+    found = {}
+    for code, value in re.findall(pattern, text):
+        try:
+            volts = float(value)
+        except ValueError:
+            raise ModelError(f"{source} printed {value!r} at code {code}") from None
+        if not math.isfinite(volts):
+            raise ModelError(f"{source} printed {value} at code {code}")
+        if int(code) in found:
+            raise ModelError(f"{source} printed code {code} twice")
+        found[int(code)] = volts
     if sorted(found) != sorted(codes):
-        raise ModelError(f"the converter run printed codes {sorted(found)}, not {sorted(codes)}")
+        raise ModelError(f"{source} printed codes {sorted(found)}, not {sorted(codes)}")
     return found
+
+
+def macro_outputs(text, codes):
+    return code_values(text, r"(?m)^macro_code (\d+) (\S+)\s*$", codes, "the converter run")
+
+
+def model_outputs(text, codes):
+    return code_values(text, r"(?m)^code = (\d+) vout = (\S+)\s*$", codes, "the model")
 
 
 # the model
@@ -231,10 +250,7 @@ def run_model(folder, parameters, inl):
         (folder / f"{Path(command[0]).name}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0 or re.search(r"(?im)^(error|fatal)|: error:", done.stdout + done.stderr):
             raise ModelError(f"{command[0]} failed: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
-    found = {int(code): float(value) for code, value in re.findall(r"(?m)^code = (\d+) vout = (\S+)\s*$", done.stdout)}
-    if sorted(found) != sorted(FUNCTION_CODES):
-        raise ModelError(f"the model printed codes {sorted(found)}, not the function codes")
-    return found
+    return model_outputs(done.stdout, FUNCTION_CODES)
 
 
 def worst_difference(model, macro):
