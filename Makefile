@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes clean
+.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes flow clean
 all: xschem core seq layout
 
 # netlist each leaf schematic
@@ -99,6 +99,10 @@ modes: all
 	  --intro "The supplies benches at the four corners and the wake-up at four clock phases against the release of PD at slow_cold, run by make modes, nominal devices, schematic blocks with the extracted core. CI runs each supplies bench at its worst corner only." \
 	  --runs supplies_modes:$(CORNERS) supplies_ramp:$(CORNERS) supplies_dvdd_absent:$(CORNERS) \
 	  wake:slow_cold@clk_phase=0,62.5n,125n,187.5n
+
+# the sequencer through the OpenROAD flow, with its slacks and routing violations, outside CI
+flow:
+	scripts/flow.sh build/flow
 
 # measure LU.b and the wide-line spacing of a drawn layout
 rules:
