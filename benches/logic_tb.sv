@@ -44,7 +44,11 @@ module pulvid_logic_tb;
     real        vout;
     logic       ready;
 
+    // an ideal transfer, so that VOUT is judged against the code alone
     pulvid #(
+        .OFFSET_V          (0.0),
+        .BUFFER_GAIN       (1.0),
+        .STRING_GAIN       (1.0),
         .SLEW_RISE_V_PER_US(SLEW_V_PER_US),
         .SLEW_FALL_V_PER_US(SLEW_V_PER_US),
         .TAU_NS            (TAU_NS),

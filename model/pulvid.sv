@@ -2,15 +2,16 @@
 
 // pulvid real-number model
 
+// The defaults are the model bench's block figures at typical; INL_FILE takes the extracted core's taps.
 module pulvid #(
-    parameter real   OFFSET_V           = 0.0,
+    parameter real   OFFSET_V           = -0.32e-3,
     parameter real   BUFFER_GAIN        = 1.0,
-    parameter real   STRING_GAIN        = 1.0,
+    parameter real   STRING_GAIN        = 0.9988,
     parameter        INL_FILE           = "",
-    parameter real   SLEW_RISE_V_PER_US = 4.0,
+    parameter real   SLEW_RISE_V_PER_US = 3.7,
     parameter real   SLEW_FALL_V_PER_US = 4.0,
-    parameter real   TAU_NS             = 60.0,
-    parameter real   BGOOD_DELAY_US     = 1.5,
+    parameter real   TAU_NS             = 68.0,
+    parameter real   BGOOD_DELAY_US     = 0.13,
     parameter real   AVDD_MIN_V         = 2.9,
     parameter real   DVDD_MIN_V         = 0.6,
     parameter real   STEP_NS            = 5.0
