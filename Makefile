@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes clean
+.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes plots midcode300 pdtemp noise clean
 all: xschem core seq layout
 
 # netlist each leaf schematic
@@ -105,6 +105,26 @@ rules:
 	@test -n "$(GDS)" -a -n "$(CELL)" || { echo "usage: make rules GDS=layout.gds CELL=topcell"; exit 1; }
 	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$$PYTHON_EXE scripts/rule_check.py $(GDS) $(CELL)
+
+# datasheet plots of a whole run, outside CI, with Debian's python3-matplotlib
+RUN ?= build/signoff/pulvid
+PLOT_PYTHON ?= /usr/bin/python3
+plots:
+	$(PLOT_PYTHON) scripts/datasheet_plots.py $(RUN) doc/plots --pdtemp doc/sweeps/pdtemp.csv
+
+# longer sweeps outside CI, each into a new run folder, since signoff empties its --out folder
+STAMP := $(shell date +%Y%m%d-%H%M%S)
+MIDCODE_JOBS ?= 3
+midcode300: all
+	$(PYTHON) scripts/sweeps.py midcode --samples 300 --jobs $(MIDCODE_JOBS) \
+	  --out build/sweeps/midcode300-$(STAMP) --summary doc/sweeps/midcode300.rst
+
+pdtemp: all
+	$(PYTHON) scripts/sweeps.py pdtemp --corners typical,fast_hot --temps=-40,27,85,125 --vdd 3.6 --jobs 2 \
+	  --out build/sweeps/pdtemp-$(STAMP) --summary doc/sweeps/pdtemp.rst --csv doc/sweeps/pdtemp.csv
+
+noise: all
+	$(PYTHON) scripts/sweeps.py noise --out build/sweeps/noise-$(STAMP) --summary doc/sweeps/noise.rst
 
 clean:
 	rm -rf build

@@ -73,7 +73,7 @@ set wr_vecnames
 run
 let irefh = i(virefh)
 let irefl = i(virefl)
-wrdata wake.txt v(vout) irefh irefl
+wrdata wake.txt v(vout) irefh irefl v(ready) v(xdut.swen) v(xdut.bgood_n) v(dvdd)
 
 * sequence, timed from the release of PD at 2 us
 let half = vecmax(v(dvdd)) / 2
