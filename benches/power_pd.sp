@@ -55,7 +55,7 @@ XDUT avdd dvdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 pd clk vout ready pulvid
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 
 .control
-* the operating point in power-down, which the power bench averages over its first 2 us
+* the operating point in power-down, which the power bench averages from 0.5 to 2 us
 op
 let ipd_na = (-i(vavdd) + abs(i(vrefh)) + abs(i(vrefl))) * 1e9
 let idvdd_pd_na = -i(vdvdd) * 1e9

@@ -60,7 +60,7 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .options rshunt=1e13
 
 .control
-* the operating point in power-down, which the power bench averages over its first 2 us
+* the operating point in power-down, which the power bench averages from 0.5 to 2 us
 op
 let ipd_na = (-i(vavdd) + abs(i(vrefh)) + abs(i(vrefl))) * 1e9
 let idvdd_pd_na = -i(vdvdd) * 1e9
