@@ -1,6 +1,6 @@
 """Tests of the datasheet table and plots"""
 
-import importlib.util
+import os
 import subprocess
 import sys
 import tempfile
@@ -165,10 +165,15 @@ class PlotData(unittest.TestCase):
         with self.assertRaises(datasheet_plots.PlotError):
             datasheet_plots.run_figure(CASES / "datasheet_run_garbled_csv", "pm", "typical")
 
-    @unittest.skipUnless(importlib.util.find_spec("matplotlib"), "matplotlib is not installed for this Python")
     def test_pdtemp_plot_is_small(self):
+        # The plots run on the Python that make plots uses, whose matplotlib comes from Debian.
+        python = os.environ.get("PLOT_PYTHON", "/usr/bin/python3")
+        draw = ("import sys; sys.path.insert(0, sys.argv[1]); import datasheet_plots; "
+                "from pathlib import Path; datasheet_plots.draw_pdtemp(Path(sys.argv[2]), Path(sys.argv[3]))")
         with tempfile.TemporaryDirectory() as folder:
-            datasheet_plots.draw_pdtemp(CASES / "pdtemp_known.csv", Path(folder))
+            result = subprocess.run([python, "-c", draw, ROOT / "scripts", CASES / "pdtemp_known.csv", folder],
+                                    capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
             size = (Path(folder) / "pd_current.png").stat().st_size
             self.assertTrue(1000 < size < 60000, size)
 
