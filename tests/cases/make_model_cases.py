@@ -2,17 +2,8 @@
 """Model bench test cases"""
 
 import math
-from pathlib import Path
 
-HERE = Path(__file__).parent
-LOW, HIGH = 0.3, 1.3
-LSB = (HIGH - LOW) / 256
-
-
-def write(name, header, rows):
-    lines = [" ".join(header)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
-    (HERE / name).write_text("\n".join(lines) + "\n")
-    print(f"wrote {name}: {len(rows)} rows")
+from make_cases import LOW, LSB, write
 
 
 def core_rows():
