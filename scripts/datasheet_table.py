@@ -7,6 +7,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 STRETCH = re.compile(r"^stretch row (?P<name>\S+), (?P<status>[^:]+): ")
@@ -241,6 +242,35 @@ def rows_of(run):
     return records
 
 
+# where each row's figure comes from, by the bench that prints it
+SOURCES = {"model": "model against the transistors with the extracted core", "logic": "RTL and model in Icarus",
+           "flow": "routed sequencer"}
+
+
+def sources_of(config):
+    """{row: source} of a configuration and the files it includes."""
+    config = Path(config)
+    rows, kind, files = {}, None, [config]
+    while files:
+        path = files.pop()
+        if not path.is_file():
+            raise TableError(f"{path}: no such file")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise TableError(f"{path}: not TOML ({error})") from None
+        kind = data.get("kind", kind)
+        if "include" in data:
+            files.append(config.parent.parent / data["include"])
+        for row in data.get("spec", []):
+            if "name" not in row or "figure" not in row:
+                raise TableError(f"{path}: a row without name or figure")
+            rows[row["name"]] = row["figure"].split(".")[0]
+    if kind == "analog":
+        return {name: "extracted block alone" for name in rows}
+    return {name: SOURCES.get(bench, "schematic blocks with the extracted core") for name, bench in rows.items()}
+
+
 def number(value, unit, sign=False):
     text = f"{value:+.5g}" if sign else f"{value:.5g}"
     return f"{text} {unit}".strip()
@@ -250,15 +280,21 @@ def escaped(text):
     return re.sub(r"([\\|*`])", r"\\\1", text)
 
 
-def restructured(records):
+def restructured(records, sources=None):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Description", "     - Limit", "     - Worst", "     - Where", "     - Margin", "     - Status"]
+    if sources is not None:
+        lines.append("     - Source")
     for record in records:
         unit = record["unit"]
         limit = record["limit"] if record["limit"] == "no limit" else f"{record['limit']} {unit}".strip()
         worst = "" if record["worst"] is None else number(record["worst"], unit)
         room = "" if record["margin"] is None else number(record["margin"], unit, sign=True)
         cells = [f"``{record['name']}``", escaped(record["about"]), limit, worst, record["where"], room, record["status"]]
+        if sources is not None:
+            if record["name"] not in sources:
+                raise TableError(f"{record['name']}: no row of that name in the configuration")
+            cells.append(sources[record["name"]])
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
     return "\n".join(lines) + "\n"
@@ -267,15 +303,18 @@ def restructured(records):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a run's folder, such as build/signoff/pulvid")
+    parser.add_argument("--config", help="the run's configuration, for a column with each figure's source")
     arguments = parser.parse_args()
     try:
         records = rows_of(arguments.run)
+        sources = sources_of(arguments.config) if arguments.config else None
+        text = restructured(records, sources)
     except TableError as error:
         print(f"error: datasheet_table: {error}", file=sys.stderr)
         sys.exit(1)
     pending = sum(record["status"] == "pending" for record in records)
     print(f"datasheet_table: {len(records)} rows from {arguments.run}, {pending} pending", file=sys.stderr)
-    sys.stdout.write(restructured(records))
+    sys.stdout.write(text)
 
 
 if __name__ == "__main__":

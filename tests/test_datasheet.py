@@ -185,5 +185,28 @@ class PlotData(unittest.TestCase):
         self.assertIn("no spec folder", result.stderr)
 
 
+class Sources(unittest.TestCase):
+    def test_each_row_gets_its_bench_source(self):
+        sources = datasheet_table.sources_of(CASES / "datasheet_config" / "signoff" / "macro.toml")
+        self.assertEqual(sources, {"gap": "schematic blocks with the extracted core",
+                                   "model": "model against the transistors with the extracted core",
+                                   "flow_hold": "routed sequencer"})
+
+    def test_analog_configuration_is_the_block_alone(self):
+        sources = datasheet_table.sources_of(CASES / "datasheet_config" / "signoff" / "block.toml")
+        self.assertEqual(sources, {"core_dnl": "extracted block alone"})
+
+    def test_missing_or_figureless_configuration_fails(self):
+        for name in ("no_such.toml", "no_figure.toml"):
+            with self.subTest(name=name), self.assertRaises(datasheet_table.TableError):
+                datasheet_table.sources_of(CASES / "datasheet_config" / "signoff" / name)
+
+    def test_row_missing_from_the_configuration_fails(self):
+        records = [{"name": "other", "about": "x", "limit": "at most 1", "unit": "", "worst": 0.5,
+                    "where": "typical", "margin": 0.5, "status": "met"}]
+        with self.assertRaises(datasheet_table.TableError):
+            datasheet_table.restructured(records, {"gap": "routed sequencer"})
+
+
 if __name__ == "__main__":
     unittest.main()
