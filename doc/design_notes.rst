@@ -150,3 +150,30 @@ Runs stopped where the sequencer's flops switched
 Re-wake after the power-down pulse stopped at typical (open)
    make modes ran the supplies benches at the four corners. supplies_modes at typical stopped with a time step too small at 5.19 us, 94 ns after the 300 ns power-down pulse ended, on vrefh, while slow_cold, slow_hot and fast_hot completed with every row met. The case is listed in doc/modes.rst and in the pending list. CI runs the bench at slow_cold, where the bias restarts slowest.
 
+
+Power-down current read 9 nA high through the node shunts (open)
+   The power-down sweep (make pdtemp) gave 10.7 nA at typical and -40 C, where the circuit itself leaks almost nothing. With the node shunts raised from 1 Tohm to 10 Tohm the same point gave 1.1 nA, and at fast_hot and 125 C 48.9 nA fell to 39.7 nA. At 3.6 pA a node, the 1 Tohm on each of some 2,600 nodes adds about 9.4 nA at 3.6 V.
+   The pd_current figure is therefore about 9 nA on the safe side. The shunts stay until the bias resistor chain gets a power-down clamp of its own, which would give every node a DC path in the circuit.
+
+Model, logic and flow
+---------------------
+
+Sequencer reset missed at time 0 in Icarus
+   The logic bench's first run left SWEN and READY at X, because an input given its level in its declaration (logic pd = 1) makes no event at time 0, so the asynchronous reset of pulvid_seq never fired.
+   The benches drive every input from an initial block, and the reset test starts them at X and asserts reset at 10 ns. The RTL is unchanged.
+
+Icarus could not pass a string parameter down to the model
+   A parameter declared as string in both the code bench and the model stopped elaboration with "Unable to bind variable".
+   INL_FILE is untyped in both, and the model bench passes it with -P as a quoted string.
+
+A run that did nothing passed as clean
+   vvp prints SORRY for an expression in $monitor, runs nothing and exits 0, and $fscanf returns 0 rather than EOF at the end of a file.
+   logic.py fails on any SORRY, error or fatal line and on a missing count line, and the model asks $feof as well to refuse text after the 256 INL numbers.
+
+Sequencer floorplan too small for the power grid
+   With a 40 um core, pdn.tcl stopped with PDN-0185, because the platform's TopMetal1 straps need more width.
+   The core is 60 um in a 100 um die.
+
+Asynchronous input bound counted the clock's latency
+   The 20 ns bound on PD and BGOOD_N, which reach only the flops' asynchronous reset, came out 0.2 ns short of what it should be, because set_max_delay also counted the capture clock's tree latency.
+   The bound has -ignore_clock_latency.

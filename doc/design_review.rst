@@ -32,7 +32,7 @@ First review
      - A fixed count never sees AVDD or the bias, so the switch can close on an unbiased buffer, and VFB floats in power-down.
      - serious
      - BGOOD from the bias, shifted down to DVDD, resets the sequencer asynchronously, and the 8-cycle count starts after a two-stage synchroniser. VFB is clamped to VSS in power-down.
-     - wake at every corner in CI, printing the BGOOD and SWEN times and VFB when SWEN rises; seq bench at typical, slow_cold and fast_hot; supplies_modes at slow_cold in CI (DVDD first, a power-down pulse in the count, an AVDD dip to 1.2 V); the wake-up at four clock phases at slow_cold in make modes. The Icarus reset case is not yet run.
+     - wake at every corner in CI, printing the BGOOD and SWEN times and VFB when SWEN rises; seq bench at typical, slow_cold and fast_hot; supplies_modes at slow_cold in CI (DVDD first, a power-down pulse in the count, an AVDD dip to 1.2 V); the wake-up at four clock phases at slow_cold in make modes; the Icarus logic bench around the model (wake-up at five clock phases, BGOOD falling while active, a power-down pulse and a stopped clock in the count) and the reset test, logic_bench and logic_reset in CI, with the count-of-seven fault caught.
    * - R4
      - AVDD up with DVDD absent leaves every level-shifter latch to mismatch, so PD can come up active and SWEN closed.
      - serious
@@ -133,7 +133,7 @@ Review of the first landing
      - READY rose with SWEN while VOUT still slewed.
      - minor
      - READY follows SWEN by four clock cycles.
-     - wake_ready at every corner in CI (VOUT error when READY rises); modes_ready_error and ramp_ready_error in CI.
+     - wake_ready at every corner in CI (VOUT error when READY rises); modes_ready_error and ramp_ready_error in CI; the logic bench checks that READY is never high while the model's VOUT is more than 0.5 LSB from its code.
    * - L7
      - The wake bench released power-down 2 us after the supplies rose, and the mode cases and the wake-up with mismatch were not run.
      - minor

@@ -20,7 +20,7 @@ LOW, HIGH = 0.3, 1.3
 # code steps of benches/settle.sp and the release of PD in benches/wake.sp, s
 RISE, FALL, SETTLE_STOP = 5e-6, 9e-6, 13e-6
 SHOWN = 2e-6
-RELEASE, WAKE_STOP = 2e-6, 7.5e-6
+RELEASE, WAKE_STOP = 2e-6, 6.5e-6
 WAKE_CODE = 200
 
 SIZE = (6, 3.5)

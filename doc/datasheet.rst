@@ -1,0 +1,377 @@
+pulvid datasheet
+================
+
+pulvid is an 8-bit voltage-setpoint DAC hard macro on IHP SG13G2 that sets the reference of a buck regulator.
+A string of 256 rppd units between VREFL and VREFH is tapped through a 16 by 16 transmission-gate matrix, and a two-stage Miller buffer with a class-AB output drives the selected tap onto a 20 pF load.
+The output is
+
+   VOUT = VREFL + code (VREFH - VREFL) / 256
+
+so with VREFL = 0.3 V and VREFH = 1.3 V one LSB is 3.906 mV, code 128 gives 0.800 V and code 255 gives 1.2961 V.
+The string makes the transfer monotonic by construction, the mid-code error is held within 6 mV without trim, and the macro wakes from power-down in a defined sequence that ends with READY.
+
+Every figure in this document comes from the whole sign-off run of ``.ci/run`` on a clean clone of commit 2afa763 (2026-12-26), in which both configurations ended SIGNOFF PASS, unless another run is named beside it.
+
+Connecting the macro
+--------------------
+
+Supply the analog blocks from AVDD (3.0 to 3.6 V) and the code, PD and CLK pins from DVDD (1.08 to 1.32 V), with VSS common to both.
+The supplies may come up in either order. While DVDD is absent, fail-safe level shifters hold the macro in power-down with the output switch open, so VOUT stays at VSS and AVDD draws no more than the power-down current.
+
+Drive VREFH and VREFL from low-impedance references.
+The benches feed each pin through about 54 ohm with 5 pF at the pin, and every figure below holds for that source.
+The string, about 141 kohm, draws about 7 uA between the pins while the macro is active, and in power-down the top cut switch opens, so no current flows from VREFH.
+A full-scale step draws a short charge from the reference that the step moves toward (see `Reference disturbance`_).
+
+Connect VOUT to the 20 pF reference input of the regulator.
+The buffer takes its feedback ahead of the output switch, whose 1 to 3 kohm isolates the load from the loop, so no external compensation or series resistor is needed.
+While the switch is open, VOUT is pulled to VSS.
+
+D[7:0] is straight binary and may change at any time; the decoder breaks the old row and column selects before it makes the new ones.
+PD high powers the macro down.
+CLK must run at 4 MHz from the release of PD until READY rises; it may stop afterwards, because the sequencer then holds its state.
+Start the regulator once READY is high.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+     - In power-down
+   * - AVDD
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+     - under 200 nA with both reference pins
+   * - DVDD
+     - supply
+     - 1.08 to 1.32 V
+     - level shifters and sequencer
+     - leakage only (see `Power`_)
+   * - VSS
+     - ground
+     -
+     - common ground and substrate
+     -
+   * - VREFH, VREFL
+     - input
+     - 1.3 V, 0.3 V
+     - ends of the string
+     - VREFH cut off, the string rests at VREFL
+   * - D7 to D0
+     - input
+     - DVDD
+     - code, straight binary
+     - ignored, code 0 selected
+   * - PD
+     - input
+     - DVDD
+     - power-down, active high
+     -
+   * - CLK
+     - input
+     - DVDD
+     - 4 MHz sequencer clock
+     - may stop
+   * - VOUT
+     - output
+     - 0.3 to 1.3 V
+     - setpoint into 20 pF
+     - held at VSS
+   * - READY
+     - output
+     - DVDD
+     - VOUT connected and settled
+     - low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - AVDD
+     - 3.0 to 3.6 V
+   * - DVDD
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - VREFL, VREFH
+     - 0.3 V and 1.3 V, each from about 54 ohm with 5 pF at the pin
+   * - Load on VOUT
+     - 20 pF
+   * - CLK
+     - 4 MHz
+
+The sign-off corners are typical (tt, 3.3 V, 27 C, DVDD 1.2 V), slow_cold (ss with wcs passives, 3.0 V, -40 C, DVDD 1.08 V), slow_hot (the same at 125 C) and fast_hot (ff with bcs passives, 3.6 V, 125 C, DVDD 1.32 V).
+The crossings of these ranges (sf and fs, fast and cold, typical with either passive corner) are run outside CI and recorded in doc/crossings.rst.
+
+Wake-up
+-------
+
+When PD falls, the bias starts and raises BGOOD once its current is up and AVDD leaves the input stage headroom at code 255.
+BGOOD releases the sequencer's reset through a two-stage synchroniser on CLK.
+The sequencer then counts eight cycles and closes the output switch (SWEN), and four cycles later raises READY, by which time VOUT has settled on its code.
+The table gives the times from the release of PD at code 200, from the wake bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event after PD falls
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_hot at -40 C
+   * - BGOOD (bias started)
+     - 0.150 us
+     - 0.176 us
+     - 0.181 us
+     - 0.103 us
+     - 0.114 us
+   * - SWEN (switch closed), 2 + 8 CLK cycles after BGOOD
+     - 2.501 us
+     - 2.501 us
+     - 2.501 us
+     - 2.501 us
+     - 2.501 us
+   * - VOUT within 0.5 LSB of code 200 (wake_us)
+     - 2.789 us
+     - 2.787 us
+     - 3.090 us
+     - 2.704 us
+     - 2.777 us
+   * - READY, 4 CLK cycles after SWEN
+     - 3.501 us
+     - 3.501 us
+     - 3.501 us
+     - 3.501 us
+     - 3.501 us
+   * - VOUT error when READY rises
+     - -0.24 LSB
+     - -0.24 LSB
+     - -0.38 LSB
+     - -0.30 LSB
+     - -0.19 LSB
+
+BGOOD rises within one clock cycle of the release, so SWEN and READY land on the same CLK edges at every corner. With other phases of CLK against PD they move by less than one cycle: at slow_cold and four phases 62.5 ns apart, SWEN came 2.439 to 2.626 us and VOUT was within 0.5 LSB 2.724 to 2.912 us after the release (doc/modes.rst).
+The five mismatch samples at slow_cold woke within 2.764 to 2.802 us, with READY errors of -0.143 to -0.499 LSB; the READY error is a row at the nominal corners only, and sample 4 comes within 0.002 LSB of its 0.5 LSB bound.
+
+.. image:: plots/wake.png
+
+PD asserted or BGOOD falling (for example when AVDD dips below the bias-good level) opens the switch and drops READY at once, and the next wake-up runs the whole sequence again.
+A 300 ns power-down pulse during the count restarts the count, and an AVDD dip to 1.2 V while active holds VOUT at VSS with READY low until AVDD returns; these cases are rows of the table below.
+
+Specification
+-------------
+
+The table lists every row of the specification and of the project's own, with the worst value over the corners and mismatch samples that the row names, the corner of that value, the margin to the limit (positive where the limit is met), and the source of the figure.
+"Schematic blocks with the extracted core" means that the leaf blocks, the decoder and the sequencer's kit cells are simulated from their schematic netlists and the string with its tap matrix from the drawn core with its extracted wiring capacitance; signoff labels these rows "on the schematic".
+The model row compares the real-number model, with parameters from block runs, against the converter's transistors; the logic rows run in Icarus, and the flow rows time the routed sequencer.
+
+.. include:: datasheet_rows.rst
+
+The core configuration judges the drawn string and matrix alone:
+
+.. include:: datasheet_core_rows.rst
+
+Transfer
+--------
+
+.. image:: plots/transfer.png
+
+The plot shows the transfer of one mismatch sample at typical, read at VOUT through the decoder, the matrix and the buffer for every code, with its INL (endpoint fit) and the DNL at the tap.
+Over the corners and five samples each, \|INL\| is at most 0.110 LSB and \|DNL\| at most 0.022 LSB (the inl and dnl rows), and the extracted core alone has \|DNL\| of at most 0.018 LSB.
+
+Mid-code error over 300 mismatch samples, from ``make midcode300`` at typical (doc/sweeps/midcode300.rst): mean -0.330 mV, sigma 0.955 mV, mean minus and plus 3 sigma -3.196 mV and +2.536 mV, worst sample -3.685 mV, and no sample beyond 6 mV.
+The buffer's offset (sigma 0.949 mV) dominates; the string tap contributes a sigma of 0.166 mV.
+
+Step response
+-------------
+
+.. image:: plots/settle.png
+
+A full-scale step from code 0 to 255 and back settles to within 0.5 LSB in 0.55 us at typical and 0.79 us at worst (slow_hot).
+The edges slew at 2.66 V/us (rise) and 2.90 V/us (fall) at slow_cold, 3.75 and 3.97 V/us at typical and 5.41 and 5.62 V/us at fast_hot, measured from 20 to 80 % at VOUT.
+The rise overshoots by 0.86 to 3.01 mV and the fall to code 0 undershoots by 11.0 to 19.0 mV (3 to 5 LSB), so a regulator that follows its setpoint sees the undershoot for a few hundred nanoseconds.
+
+Reference disturbance
+---------------------
+
+The string and the tap matrix recharge when the selected row changes, so each full-scale step draws a short charge from one reference pin, through the source described in `Connecting the macro`_.
+The settle bench integrates each pin's current over the step against its level before the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Pin
+     - Charge
+     - Peak current
+   * - code 0 to 255
+     - VREFH
+     - 0.41 to 0.42 pC
+     - 0.21 to 0.37 mA
+   * - code 255 to 0
+     - VREFL
+     - -0.44 to -0.45 pC
+     - -0.27 to -0.52 mA
+
+The ranges cover the four corners and fast_hot at -40 C; the largest peaks are fast and cold.
+The decoder breaks before it makes, so no step ever connects two taps: the least gap between one select opening and another of its group closing is 6.35 ns (decode_gap row, typical), over full-scale and mid-scale steps, skewed code bits and the release from power-down.
+
+Power
+-----
+
+.. image:: plots/pd_current.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - AVDD and both references
+     - DVDD
+   * - active, code 128, typical
+     - 67.1 uA
+     -
+   * - active, 3.6 V and 125 C, fast_hot
+     - 95.4 uA
+     -
+   * - power-down, typical, 3.3 V, 27 C
+     - 9.8 nA
+     - 5.0 nA
+   * - power-down, typical, 3.6 V, 125 C
+     - 26.7 nA
+     - 152.7 nA
+   * - power-down, slow, 3.6 V, 125 C
+     - 20.2 nA
+     - 23.9 nA
+   * - power-down, fast_hot, 3.6 V, 125 C
+     - 48.9 nA
+     - 829.3 nA
+
+The specification limits the power-down current of AVDD and the references to 200 nA at 3.6 V and 125 C, and reports the DVDD leakage; the DVDD figure is the leakage of the level shifters' DVDD side and the sequencer's kit cells.
+Every power-down figure includes about 9.4 nA that the simulator's 1 Tohm node shunts add at 3.6 V (about 8.6 nA at 3.3 V), which the circuit does not draw: with 10 Tohm shunts, fast_hot at 125 C gives 39.7 nA and typical at -40 C 1.1 nA (doc/sweeps/pdtemp.rst and the design notes).
+The plot shows the power-down current against temperature from ``make pdtemp``, at typical and fast_hot, 3.6 V, read from operating points of the macro in power-down.
+
+Output noise
+------------
+
+The output noise is an estimate from an ngspice .noise run of the signal path at code 128 and typical, with the 20 pF load (``make noise``): 105.9 uV rms from 10 Hz to 10 MHz, 108.8 nV/sqrt(Hz) at 1 kHz and 46.1 nV/sqrt(Hz) at 100 kHz.
+The buffer contributes 93.3 uV of it, the string and tap matrix 43.4 uV and the bias 24.7 uV.
+The kit's rppd resistor was checked to produce thermal noise in ngspice: a lone rppd resistor of 1155.8 ohm gives 4.3767 nV/sqrt(Hz) at 1 kHz against 4.3771 nV/sqrt(Hz) from 4kTR, and none of the 13,246 noise generators of the run is negative.
+
+Real-number model
+-----------------
+
+model/pulvid.sv is a real-number SystemVerilog model of the whole macro for the chip's simulations, and contains the sequencer's RTL (rtl/pulvid_seq.sv).
+VOUT follows OFFSET_V + BUFFER_GAIN times the tap voltage VREFL + STRING_GAIN code LSB + INL[code] LSB.
+It slews at SLEW_RISE_V_PER_US or SLEW_FALL_V_PER_US until the error left is the slew rate times TAU_NS, and then settles exponentially with TAU_NS.
+BGOOD rises BGOOD_DELAY_US after PD falls while AVDD is at least AVDD_MIN_V and DVDD at least DVDD_MIN_V, and VOUT is held at VSS in power-down and while the switch is open.
+INL_FILE names 256 tap deviations in LSB, one a line; without it the taps lie on the line.
+
+The model bench takes these parameters from block runs at each corner: the extracted core alone for the taps, the bias and buffer for the offset and transfer (a DC sweep) and for the slew rates, time constant and bias start (full-scale steps after a release from power-down).
+It then compares the model with the converter's transistors (decoder, extracted core, bias, buffer and switch) settled at the 16 function codes.
+The parameters from the block runs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter, from block runs
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - OFFSET_V, buffer offset
+     - -0.316 mV
+     - -0.240 mV
+     - -0.474 mV
+     - -0.616 mV
+   * - BUFFER_GAIN
+     - 1.000045
+     - 1.000023
+     - 1.000097
+     - 1.000140
+   * - STRING_GAIN, end to end
+     - 0.998832
+     - 0.998877
+     - 0.998060
+     - 0.998579
+   * - largest tap deviation (INL_FILE)
+     - 0.115 LSB
+     - 0.094 LSB
+     - 0.175 LSB
+     - 0.164 LSB
+   * - SLEW_RISE_V_PER_US
+     - 3.72
+     - 2.65
+     - 2.97
+     - 5.28
+   * - SLEW_FALL_V_PER_US
+     - 3.98
+     - 2.90
+     - 3.51
+     - 5.61
+   * - TAU_NS
+     - 68.4
+     - 54.9
+     - 97.2
+     - 60.5
+   * - BGOOD_DELAY_US
+     - 0.135
+     - 0.159
+     - 0.152
+     - 0.087
+   * - model against the transistors, worst of the 16 codes
+     - 0.0049 LSB
+     - 0.0026 LSB
+     - 0.0126 LSB
+     - 0.0223 LSB
+
+The offset and gains are those of the nominal devices at each corner; the buffer's random offset (0.95 mV sigma at typical) comes on top in a real part.
+The tap deviations include the string's 0.11 LSB offset at both ends, which the cut switches and end contacts add.
+
+The model's defaults are the typical column. Its agreement with the transistors is the model row above.
+
+Runs outside CI
+---------------
+
+Longer runs are make targets whose results are committed beside this datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Runs
+     - Result
+     - Record
+   * - ``make crossings``
+     - each block's shortest bench and the macro's settle, wake and linearity (every code) at eight crossings of the ranges
+     - 116 runs, none failed and no row missed
+     - doc/crossings.rst
+   * - ``make modes``
+     - the supplies benches at the four corners and the wake-up at four CLK phases at slow_cold
+     - 13 runs; supplies_modes at typical stopped with a time step too small 94 ns after the power-down pulse, so its five rows have no figure there; every other run met its rows
+     - doc/modes.rst
+   * - ``make midcode300``
+     - the mid-code error at typical over 300 mismatch samples
+     - 3 sigma about the mean within -3.196 and +2.536 mV, none beyond 6 mV
+     - doc/sweeps/midcode300.rst
+   * - ``make pdtemp``
+     - power-down current at -40, 27, 85 and 125 C, typical and fast_hot, 3.6 V
+     - at most 48.9 nA (fast_hot, 125 C)
+     - doc/sweeps/pdtemp.rst
+   * - ``make noise``
+     - output noise of the signal path at code 128, typical
+     - 105.9 uV rms, 10 Hz to 10 MHz
+     - doc/sweeps/noise.rst
+
+The stopped supplies run at typical stays open in signoff/pending; the same rows are met at slow_cold in CI and at slow_hot and fast_hot in make modes.
+The crossings, modes, mid-code and power-down records were made by the circuit of this datasheet's run; the crossings and modes records predate the model, logic and flow rows, which do not change the circuit.

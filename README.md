@@ -14,6 +14,8 @@ The tap matrix switches break before they make: the decoder's predecode gates fa
 
 The analog blocks use sg13_hv devices on AVDD (3.0 to 3.6 V). The code, PD and the 4 MHz clock arrive on DVDD (1.08 to 1.32 V).
 
+A real-number SystemVerilog model of the whole macro (`model/pulvid.sv`) serves the chip's simulations; its parameters come from block runs of the extracted core, the bias and the buffer, and it agrees with the transistors within 0.023 LSB at the 16 function codes. The sequencer is checked in Icarus around the model, and goes through the OpenROAD flow with positive slack at the kit's slow and fast corners. The user guide, with every row and the main curves, is `doc/datasheet.rst`.
+
 ## Block diagram
 
 ```
@@ -36,7 +38,7 @@ The analog blocks use sg13_hv devices on AVDD (3.0 to 3.6 V). The code, PD and t
 
 ## Results
 
-The figures below come from the whole sign-off run of both configurations on a clean clone of commit 7fae6ea (`.ci/run`, 2026-12-25), copied from the `spec/table.md` of each. In the macro rows (`signoff/pulvid.toml`) the leaf blocks, the decoder and the sequencer's kit cells are simulated from their schematic netlists, and the string with its tap matrix from the drawn core with its extracted wiring capacitance; signoff labels these rows "on the schematic". The core row (`signoff/pulvid_core.toml`) simulates the extracted core alone. Every figure is the worst over the four corners of the locked limits, with fixed-seed mismatch where a row asks for samples. The rows that are not measured stand in `signoff/pending`, so the verdict is SIGNOFF OPEN.
+The figures below come from the whole sign-off run of both configurations on a clean clone of commit 2afa763 (`.ci/run`, 2026-12-26), copied from the `spec/table.md` of each; both ended SIGNOFF PASS. In the macro rows (`signoff/pulvid.toml`) the leaf blocks, the decoder and the sequencer's kit cells are simulated from their schematic netlists, and the string with its tap matrix from the drawn core with its extracted wiring capacitance; signoff labels these rows "on the schematic". The model row compares the real-number model, with its parameters from block runs, against the converter's transistors, the logic rows run the sequencer's RTL and the model in Icarus, and the flow rows time the routed sequencer. The core row (`signoff/pulvid_core.toml`) simulates the extracted core alone. Every figure is the worst over the four corners of the locked limits, with fixed-seed mismatch where a row asks for samples; the DVDD leakage has no limit, and signoff's table shows its typical value (829.33 nA at fast_hot). `doc/datasheet.rst` gives each row with its corner and margin.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -48,63 +50,68 @@ The figures below come from the whole sign-off run of both configurations on a c
 | wake-up from power-down to within 0.5 LSB at code 200, bias start-up included | at most 10 us | 3.09 us | slow_hot | met on the schematic |
 | wake-up stretch goal | at most 5 us | 3.09 us | slow_hot | met on the schematic (stretch) |
 | power-down current, AVDD plus both reference pins, at 3.6 V and 125 C | at most 200 nA | 48.913 nA | fast_hot temp=125 vdd=3.6 | met on the schematic |
-| DVDD leakage in power-down at 3.6 V and 125 C, reported | no limit | 829.33 nA | fast_hot temp=125 vdd=3.6 (152.72 nA at typical) | measured on the schematic, reported only |
+| DVDD leakage in power-down at 3.6 V and 125 C, reported | no limit | 152.72 nA | typical temp=125 vdd=3.6 | measured on the schematic (stretch) |
 | active current, AVDD plus both reference pins | at most 100 uA | 67.078 uA | typical | met on the schematic |
 | whole macro with its sequencer, settled error at 16 codes, typical | at most 1 LSB | 0.34744 LSB | typical | met on the schematic |
 | whole macro with its sequencer, settled error at 16 codes | at most 1.5 LSB | 0.50948 LSB | slow_hot | met on the schematic |
 | buffer loop phase margin, output switch closed at 20 pF and open | at least 50 deg | 68.159 deg | slow_cold | met on the schematic |
 | bias start-up after a slow supply ramp and after power-down | at most 5 us | 0.09092 us | slow_hot | met on the schematic |
-| real-number model against the transistors, settled output at 16 codes | at most 0.3 LSB |  |  | not measured, pending |
-| sequencer self-checking bench around the model, failures | at most 0 |  |  | not measured, pending |
-| reset test in Icarus, unknown outputs | at most 0 |  |  | not measured, pending |
-| sequencer setup slack, worst of slow and fast with 5% derate | at least 0 ns |  |  | not measured, pending |
-| sequencer hold slack, worst of slow and fast with 5% derate | at least 0 ns |  |  | not measured, pending |
-| sequencer routing violations | at most 0 |  |  | not measured, pending |
-| AVDD ramped to 3.6 V in 10 us with DVDD at 0 V: power-down stays asserted (EN) | at most 0.3 V | 0.076792 V | slow_cold vdd=3.6 sample 1 | met on the schematic |
-| AVDD ramped with DVDD at 0 V: the output switch stays open | at most 0.3 V | 0.012589 V | slow_cold vdd=3.6 sample 4 | met on the schematic |
-| AVDD ramped with DVDD at 0 V: VOUT stays near VSS | at most 10 mV | 0.18538 mV | slow_cold vdd=3.6 sample 2 | met on the schematic |
-| AVDD ramped with DVDD at 0 V: AVDD and reference current after the ramp | at most 200 nA | 82.124 nA | fast_hot vdd=3.6 sample 2 | met on the schematic |
-| BGOOD rises below the lowest AVDD on a 1 ms ramp | at most 3 V | 2.7928 V | slow_hot | met on the schematic |
-| BGOOD rises above the AVDD at which a code-255 input stage has its tail current | at least 0 V | 0.094488 V | slow_cold | met on the schematic |
+| real-number model against the transistors, settled output at 16 codes | at most 0.3 LSB | 0.0223 LSB | fast_hot | met on the schematic |
+| sequencer self-checking bench around the model, failures | at most 0 | 0 | typical | met |
+| reset test in Icarus, unknown outputs | at most 0 | 0 | typical | met |
+| sequencer setup slack, worst of slow and fast with 5% derate | at least 0 ns | 18.931 ns | typical | met |
+| sequencer hold slack, worst of slow and fast with 5% derate | at least 0 ns | 0.1232 ns | typical | met |
+| sequencer routing violations | at most 0 | 0 | typical | met |
 | 300 ns power-down pulse in the count: the switch closes a full count after it, the synchroniser's two cycles and eight more, less one clock phase | at least 2.25 us | 2.4013 us | slow_cold | met on the schematic |
 | AVDD at 1.2 V for 5 us while active: READY low | at most 0.3 V | 9.082e-05 V | slow_cold | met on the schematic |
 | AVDD at 1.2 V for 5 us while active: the output switch open | at most 0.3 V | 9.035e-05 V | slow_cold | met on the schematic |
 | AVDD at 1.2 V for 5 us while active: VOUT held at VSS | at most 10 mV | 4.7142e-05 mV | slow_cold | met on the schematic |
 | DVDD first, power-down pulse and AVDD dip: VOUT within 0.5 LSB whenever READY is high, but for the AVDD fall itself (reported as excluded_error_lsb) | at most 0.5 LSB | 0.24211 LSB | slow_cold | met on the schematic |
-| AVDD ramped slowly through the bias-good trip at code 255: VOUT within 0.5 LSB of its value at 3.0 V wherever BGOOD, and so READY, can be high | at most 0.5 LSB | 0.21382 LSB | slow_cold | met on the schematic |
-| full-scale step into 20 pF, to within 0.5 LSB, fast and cold | at most 2 us | 0.42031 us | fast_hot temp=-40 | met on the schematic |
-| buffer loop phase margin at inputs of 0.3, 0.8 and 1.3 V, fast and cold | at least 50 deg | 64.61 deg | fast_hot temp=-40 | met on the schematic |
-| wake-up from the operating point in power-down, fast and cold | at most 10 us | 2.7773 us | fast_hot temp=-40 | met on the schematic |
 | wake-up from power-down at code 200 with mismatch, slow_cold | at most 10 us | 2.8016 us | slow_cold sample 1 | met on the schematic |
 | VOUT error at code 200 when READY rises after the wake-up | at least -0.5, at most 0.5 LSB | -0.37786 LSB | slow_hot | met on the schematic |
-| codes whose row and column selects are not exactly that code's one-hot pattern, at DC | at most 0 | 0 | typical | met on the schematic |
+| wake-up from the operating point in power-down, fast and cold | at most 10 us | 2.7773 us | fast_hot temp=-40 | met on the schematic |
+| full-scale step into 20 pF, to within 0.5 LSB, fast and cold | at most 2 us | 0.42031 us | fast_hot temp=-40 | met on the schematic |
+| buffer loop phase margin at inputs of 0.3, 0.8 and 1.3 V, fast and cold | at least 50 deg | 64.61 deg | fast_hot temp=-40 | met on the schematic |
 | least time from one select opening to another of its group closing, over code steps, skewed bits and the release from power-down | at least 1 ns | 6.3532 ns | typical | met on the schematic |
 | last code pin edge to the new row and column selects at 90 % of AVDD | at most 50 ns | 24.464 ns | slow_hot | met on the schematic |
-| \|DNL\| over all codes of the extracted core | at most 0.5 LSB | 0.018189 LSB | slow_hot sample 4 | met on the extracted core |
+| codes whose row and column selects are not exactly that code's one-hot pattern, at DC | at most 0 | 0 | typical | met on the schematic |
+| AVDD ramped to 3.6 V in 10 us with DVDD at 0 V: power-down stays asserted (EN) | at most 0.3 V | 0.076792 V | slow_cold vdd=3.6 sample 1 | met on the schematic |
+| AVDD ramped with DVDD at 0 V: the output switch stays open | at most 0.3 V | 0.012589 V | slow_cold vdd=3.6 sample 4 | met on the schematic |
+| AVDD ramped with DVDD at 0 V: VOUT stays near VSS | at most 10 mV | 0.18538 mV | slow_cold vdd=3.6 sample 2 | met on the schematic |
+| AVDD ramped with DVDD at 0 V: AVDD and reference current after the ramp | at most 200 nA | 82.124 nA | fast_hot vdd=3.6 sample 2 | met on the schematic |
+| AVDD ramped slowly through the bias-good trip at code 255: VOUT within 0.5 LSB of its value at 3.0 V wherever BGOOD, and so READY, can be high | at most 0.5 LSB | 0.21382 LSB | slow_cold | met on the schematic |
+| BGOOD rises below the lowest AVDD on a 1 ms ramp | at most 3 V | 2.7928 V | slow_hot | met on the schematic |
+| BGOOD rises above the AVDD at which a code-255 input stage has its tail current | at least 0 V | 0.094488 V | slow_cold | met on the schematic |
+| \|DNL\| over all codes of the extracted core | at most 0.5 LSB | 0.018189 LSB | slow_hot sample 4 | met |
 
 ### Run time
 
-The `.ci/run` above took 27.7 minutes of wall time on 8 cores. The macro's rows took 21.7 minutes (157 CPU-minutes) and its two faults 5.8 minutes, and the build, the unit tests and the core's configuration (DRC, LVS, extraction and the core bench, which ran beside the macro) the rest. The table gives each bench's runs, taken from the start and end times of each ngspice run, each on one thread.
+The `.ci/run` above took 28.1 minutes of wall time on 8 cores. The macro's rows took 21.6 minutes (about 169 CPU-minutes) and its four faults 6.2 minutes, and the build, the unit tests and the core's configuration (DRC, LVS, extraction and the core bench, which ran beside the macro) the rest. The table gives each bench's runs, taken from the start and end times of each run, each ngspice run on one thread.
 
 | Bench | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|
-| wake | 10 | 50.0 | 5.3 |
-| function | 4 | 22.0 | 5.8 |
-| power | 5 | 19.9 | 4.1 |
-| midcode | 120 | 15.1 | 0.3 |
-| decode_gap | 4 | 13.9 | 3.6 |
-| linearity | 20 | 9.7 | 0.6 |
+| wake | 10 | 44.9 | 4.7 |
+| function | 4 | 23.7 | 6.3 |
+| power | 5 | 20.5 | 4.2 |
+| midcode | 120 | 15.2 | 0.3 |
+| decode_gap | 4 | 14.1 | 3.8 |
+| linearity | 20 | 10.9 | 0.8 |
+| model | 4 | 9.7 | 2.9 |
 | supplies_modes | 1 | 9.1 | 9.1 |
-| supplies_dvdd_absent | 20 | 6.7 | 0.5 |
-| settle | 5 | 4.0 | 0.8 |
-| startup | 4 | 3.9 | 1.0 |
-| decode | 4 | 1.3 | 0.3 |
-| bias_headroom | 4 | 1.1 | 0.3 |
-| supplies_ramp | 1 | 0.6 | 0.6 |
+| supplies_dvdd_absent | 20 | 7.1 | 0.5 |
+| settle | 5 | 4.3 | 0.9 |
+| startup | 4 | 4.2 | 1.1 |
+| flow (OpenROAD on 2 threads) | 1 | 1.7 | 0.9 |
+| decode | 4 | 1.3 | 0.4 |
+| bias_headroom | 4 | 1.0 | 0.3 |
+| supplies_ramp | 1 | 0.5 | 0.5 |
 | stability | 5 | 0.4 | 0.1 |
-| planted fault, rows 8 and 9 (function at typical) | 1 | 5.7 | 5.7 |
+| logic (Icarus) | 1 | under 0.1 | under 0.1 |
+| planted fault, rows 8 and 9 (function at typical) | 1 | 6.1 | 6.1 |
+| planted fault, columns 0 and 1 (model at every corner) | 4 | 10.0 | 2.8 |
+| planted fault, rows 8 and 9 at DC (decode) | 4 | 1.5 | 0.4 |
 
-The clocked benches (wake, power, function, supplies_modes) take steps of at most 5 ns where the logic switches, and every node carries 0.5 fF of wiring (see the design notes), which makes them the longest.
+The clocked benches (wake, power, function, supplies_modes) take steps of at most 5 ns where the logic switches, and every node carries 0.5 fF of wiring (see the design notes), which makes them the longest. The runs are queued in row order, so the 9.1-minute supplies_modes run, a row of the project's own, starts after the locked rows' runs and sets the end of the macro's rows.
 
 ## Commands
 
@@ -126,7 +133,18 @@ Run the tests: the measurement tests, the drawn core's rule and gradient figures
 make test
 ```
 
-Outside CI, `make crossings` runs each block's shortest bench and the macro's settle, wake and linearity benches at the crossings of the specification's ranges and writes `doc/crossings.rst`, `make modes` runs the supplies benches at every corner and the wake-up at four clock phases and writes `doc/modes.rst`, `make picture` draws `doc/pulvid_core.png`, and `make rules GDS=... CELL=...` measures LU.b and the wide-metal spacing of a layout.
+Outside CI, `make crossings` runs each block's shortest bench and the macro's settle, wake and linearity benches at the crossings of the specification's ranges and writes `doc/crossings.rst`, `make modes` runs the supplies benches at every corner and the wake-up at four clock phases and writes `doc/modes.rst`, `make midcode300`, `make pdtemp` and `make noise` write the longer sweeps into `doc/sweeps/`, `make plots RUN=build/signoff/pulvid` draws the datasheet's plots from a run, `make flow` takes the sequencer through the OpenROAD flow into `build/flow`, `make picture` draws `doc/pulvid_core.png`, and `make rules GDS=... CELL=...` measures LU.b and the wide-metal spacing of a layout.
+
+## Using the model
+
+`model/pulvid.sv` is a real-number model of the macro for the chip's simulations in Icarus (`iverilog -g2012`). It has the macro's ports, with AVDD, DVDD, VSS, VREFH and VREFL as `real` inputs and VOUT as a `real` output, and contains the sequencer's RTL, so compile it with `rtl/pulvid_seq.sv`:
+
+```
+iverilog -g2012 -o chip.vvp chip_tb.sv model/pulvid.sv rtl/pulvid_seq.sv
+```
+
+Its defaults are the typical block figures of the model bench. For another corner, set OFFSET_V, BUFFER_GAIN, STRING_GAIN, the slew rates, TAU_NS and BGOOD_DELAY_US from the table in `doc/datasheet.rst`, and give INL_FILE a file of the 256 tap deviations in LSB, which the model bench writes as `inl.txt` in each of its run folders. The model holds VOUT at VSS in power-down and while the switch is open, wakes through the same synchroniser and count as the macro, and agrees with the transistors within 0.023 LSB at the 16 function codes.
+
 
 ## Ports
 
@@ -153,11 +171,13 @@ The subcircuit is `pulvid AVDD DVDD VSS VREFH VREFL D7 D6 D5 D4 D3 D2 D1 D0 PD C
 | `spice/pulvid_decode.spice`, `pulvid_path.spice`, `pulvid_dac.spice`, `pulvid_analog.spice`, `pulvid.spice` | decoder, signal path, converter, analog section and macro, hand-written |
 | `layout/` | the core drawn in Magic Tcl (`pulvid_core.tcl`), the extraction-block step and the picture script |
 | `rtl/pulvid_seq.sv`, `scripts/synth_seq.*` | wake-up sequencer and its synthesis to kit cells |
-| `benches/` | ngspice testbenches and the scripts that turn their waveforms into figures |
-| `scripts/` | crossings and modes runner, layout rule and gradient measurements |
+| `model/pulvid.sv` | real-number model of the macro |
+| `flow/pulvid_seq/`, `scripts/flow*` | the sequencer's OpenROAD flow settings and constraints, the flow script and its slack and violation report |
+| `benches/` | ngspice testbenches, the model bench, the Icarus logic bench and reset test, and the scripts that turn their waveforms into figures |
+| `scripts/` | crossings and modes runner, layout rule and gradient measurements, the datasheet's table, plots and sweeps |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts, their cases, and the planted faults |
-| `doc/` | design review, design notes, crossings and mode runs, core picture |
+| `doc/` | datasheet with its plots and sweep records, design review, design notes, crossings and mode runs, core picture |
 
 ## Tools
 
@@ -169,7 +189,10 @@ The subcircuit is `pulvid AVDD DVDD VSS VREFH VREFL D7 D6 D5 D4 D3 D2 D1 D0 PD C
 | Magic | the core layout, written from Tcl |
 | KLayout, with its Python module in `PYTHON_EXE` | the core picture and the layout rule measurements |
 | yosys (with read_slang) | synthesis of the sequencer |
+| OpenROAD and OpenROAD-flow-scripts (in `FLOW_HOME`) | the sequencer's place and route and its timing at the slow and fast Liberty corners |
+| Icarus Verilog 13 | the model bench's model runs, the logic bench and the reset test |
 | Python 3 | the core netlist writer, the bench measurements and their tests |
+| Debian's python3-matplotlib | the datasheet's plots |
 | GNU make | the build |
 
 `.ci/run` installs the missing Debian packages, checks that the tools above are present, and runs `make test` with an empty HOME.
