@@ -11,7 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
+import make_datasheet_cases  # noqa: E402
 import measure  # noqa: E402
 import noise_sum  # noqa: E402
 import sweeps  # noqa: E402
@@ -146,8 +148,18 @@ class Printed(unittest.TestCase):
 
 
 class Noise(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.raw = Path(cls.folder.name)
+        make_datasheet_cases.write_noise_cases(cls.raw)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
     def test_generators_and_shares(self):
-        found, total = noise_sum.generators(noise_sum.read_raw(CASES / "noise_known.raw"))
+        found, total = noise_sum.generators(noise_sum.read_raw(self.raw / "noise_known.raw"))
         self.assertEqual(total, 13e-6)
         # the device sums of xm9 and of the load are left out, both flicker entries of xm9 kept
         self.assertEqual(len(found), 5)
@@ -159,17 +171,17 @@ class Noise(unittest.TestCase):
         self.assertAlmostEqual(shares["all"] / total, 1.0)
 
     def test_nan_generator_is_found(self):
-        found, _ = noise_sum.generators(noise_sum.read_raw(CASES / "noise_negative.raw"))
+        found, _ = noise_sum.generators(noise_sum.read_raw(self.raw / "noise_negative.raw"))
         bad = [name for name, value in found if not value >= 0]
         self.assertEqual(bad, ["n.xdut.xbuf.xm21.nsg13_hv_nmos_idid"])
 
     def test_broken_rawfiles_fail(self):
         with self.assertRaises(measure.MeasureError):
-            noise_sum.generators(noise_sum.read_raw(CASES / "noise_no_total.raw"))
+            noise_sum.generators(noise_sum.read_raw(self.raw / "noise_no_total.raw"))
         with self.assertRaises(measure.MeasureError):
             noise_sum.read_raw(CASES / "noise_spectrum_known.txt")
         with self.assertRaises(measure.MeasureError):
-            noise_sum.read_raw(CASES / "no_such.raw")
+            noise_sum.read_raw(self.raw / "no_such.raw")
 
     def test_density(self):
         table = measure.read_table(CASES / "noise_spectrum_known.txt", ["frequency", "onoise_spectrum"])
@@ -183,7 +195,7 @@ class Noise(unittest.TestCase):
 
     def test_script_prints_figures(self):
         with tempfile.TemporaryDirectory() as folder:
-            Path(folder, "noise_total.raw").write_text((CASES / "noise_known.raw").read_text())
+            Path(folder, "noise_total.raw").write_text((self.raw / "noise_known.raw").read_text())
             Path(folder, "noise_spectrum.txt").write_text((CASES / "noise_spectrum_known.txt").read_text())
             script = ROOT / "benches" / "noise_sum.py"
             result = subprocess.run([sys.executable, script, "--folder", folder], capture_output=True, text=True)

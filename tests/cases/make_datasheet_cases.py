@@ -111,13 +111,32 @@ def write_midcode(name, errors, garbled=False):
     print(f"wrote {name}: {len(errors)} samples")
 
 
-def write_raw(name, entries):
+def write_raw(path, entries):
     lines = ["Title: * noise case", "Date: none", "Plotname: Integrated Noise", "Flags: real",
              f"No. Variables: {len(entries)}", "No. Points: 1", "Variables:"]
     lines += [f"\t{index}\tv({entry})\tvoltage" for index, (entry, _) in enumerate(entries)]
     lines += ["Values:", f" 0\t{entries[0][1]:.10e}"] + [f"\t{value:.10e}" for _, value in entries[1:]]
-    (HERE / name).write_text("\n".join(lines) + "\n")
-    print(f"wrote {name}: {len(entries)} variables")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_noise_cases(folder):
+    """Integrated-noise rawfiles, written where a test asks, because the project commits no rawfile."""
+    folder = Path(folder)
+    # integrated noise of 3 and 4 uV in the buffer (5 rms, 4 of it the switch's), 12 uV in the core,
+    # and device sums that match nothing
+    generators = [
+        ("onoise_total_n.xdut.xbuf.xm9.nsg13_hv_pmos", 9e-4),
+        ("onoise_total_n.xdut.xbuf.xm9.nsg13_hv_pmos_flicker", 0.0),
+        ("onoise_total_n.xdut.xbuf.xm9.nsg13_hv_pmos_flicker", 3e-6),
+        ("onoise_total_n.xdut.xbuf.xm21.nsg13_hv_nmos_idid", 4e-6),
+        ("onoise_total_n.xdut.xcore.xr5.nr1_body thermal noise", 12e-6),
+        ("onoise_total_r.xcl.r1", 5e-4),
+        ("onoise_total_r.xcl.r1_thermal", 0.0),
+    ]
+    total = [("onoise_total", 13e-6), ("inoise_total", 1.0)]
+    write_raw(folder / "noise_known.raw", total + generators)
+    write_raw(folder / "noise_negative.raw", total + generators[:3] + [(generators[3][0], float("nan"))] + generators[4:])
+    write_raw(folder / "noise_no_total.raw", generators)
 
 
 def main():
@@ -175,21 +194,6 @@ def main():
     write_midcode("midcode_failed", [1.0, None, 0.5, -1.0])
     write_midcode("midcode_garbled", [1.0, -2.0, 0.5], garbled=True)
 
-    # integrated noise of 3 and 4 uV in the buffer (5 rms, 4 of it the switch's), 12 uV in the core,
-    # and device sums that match nothing
-    generators = [
-        ("onoise_total_n.xdut.xbuf.xm9.nsg13_hv_pmos", 9e-4),
-        ("onoise_total_n.xdut.xbuf.xm9.nsg13_hv_pmos_flicker", 0.0),
-        ("onoise_total_n.xdut.xbuf.xm9.nsg13_hv_pmos_flicker", 3e-6),
-        ("onoise_total_n.xdut.xbuf.xm21.nsg13_hv_nmos_idid", 4e-6),
-        ("onoise_total_n.xdut.xcore.xr5.nr1_body thermal noise", 12e-6),
-        ("onoise_total_r.xcl.r1", 5e-4),
-        ("onoise_total_r.xcl.r1_thermal", 0.0),
-    ]
-    total = [("onoise_total", 13e-6), ("inoise_total", 1.0)]
-    write_raw("noise_known.raw", total + generators)
-    write_raw("noise_negative.raw", total + generators[:3] + [(generators[3][0], float("nan"))] + generators[4:])
-    write_raw("noise_no_total.raw", generators)
     # density 100 nV/rtHz below 1 kHz, falling as 1/sqrt(f) above
     rows = [(10 ** (exponent / 10), 100e-9 * min(1.0, (1e3 / 10 ** (exponent / 10)) ** 0.5)) for exponent in range(10, 71)]
     write("noise_spectrum_known.txt", ["frequency", "onoise_spectrum"], rows)
