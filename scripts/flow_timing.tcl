@@ -4,11 +4,9 @@
 read_db $::env(FLOW_ODB)
 read_liberty $::env(FLOW_LIBERTY)
 
-# constraints, then the extracted wiring
+# constraints with their 5% derate, then the extracted wiring
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 read_spef $::env(FLOW_SPEF)
 
 # worst slacks under a corner heading
