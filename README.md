@@ -14,7 +14,7 @@ The tap matrix switches break before they make: the decoder's predecode gates fa
 
 The analog blocks use sg13_hv devices on AVDD (3.0 to 3.6 V). The code, PD and the 4 MHz clock arrive on DVDD (1.08 to 1.32 V).
 
-A real-number SystemVerilog model of the whole macro (`model/pulvid.sv`) serves the chip's simulations; its parameters come from block runs of the extracted core, the bias and the buffer, and it agrees with the transistors within 0.023 LSB at the 16 function codes. The sequencer is checked in Icarus around the model, and goes through the OpenROAD flow with positive slack at the kit's slow and fast corners. The user guide, with every row and the main curves, is `doc/datasheet.rst`.
+A real-number SystemVerilog model of the whole macro (`model/pulvid.sv`) serves the chip's simulations; its parameters come from block runs of the extracted core, the bias and the buffer, and it agrees with the transistors within 0.023 LSB at the 16 function codes (the run of 2afa763 under Results). The sequencer is checked in Icarus around the model, and goes through the OpenROAD flow with positive slack at the kit's slow and fast corners. The user guide, with every row and the main curves, is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -143,7 +143,7 @@ Outside CI, `make crossings` runs each block's shortest bench and the macro's se
 iverilog -g2012 -o chip.vvp chip_tb.sv model/pulvid.sv rtl/pulvid_seq.sv
 ```
 
-Its defaults are the typical block figures of the model bench. For another corner, set OFFSET_V, BUFFER_GAIN, STRING_GAIN, the slew rates, TAU_NS and BGOOD_DELAY_US from the table in `doc/datasheet.rst`, and give INL_FILE a file of the 256 tap deviations in LSB, which the model bench writes as `inl.txt` in each of its run folders. The model holds VOUT at VSS in power-down and while the switch is open, wakes through the same synchroniser and count as the macro, and agrees with the transistors within 0.023 LSB at the 16 function codes.
+Its defaults are the typical block figures of the model bench. For another corner, set OFFSET_V, BUFFER_GAIN, STRING_GAIN, the slew rates, TAU_NS and BGOOD_DELAY_US from the table in `doc/datasheet.rst`, and give INL_FILE a file of the 256 tap deviations in LSB, which the model bench writes as `inl.txt` in each of its run folders. The model holds VOUT at VSS in power-down and while the switch is open, wakes through the same synchroniser and count as the macro, and agreed with the transistors within 0.023 LSB at the 16 function codes in that run.
 
 
 ## Ports
