@@ -12,6 +12,10 @@ from core_dnl import DnlError, worst_dnl
 
 CODES = 256
 
+# A waveform that ends off its code never reached it, so its settling or wake-up time is given as
+# one second, longer than every time limit of the macro.
+NEVER_S = 1.0
+
 
 class MeasureError(Exception):
     pass
@@ -79,10 +83,15 @@ def linearity(codes, tap, out):
     return dnl, max(map(abs, inl))
 
 
-def plateau_codes(sweep, *columns):
-    """Codes read where the sweep sits on a whole number; the half steps between are transitions."""
+def plateau_codes(sweep, read, *columns):
+    """Codes read where the sweep sits on a whole number; the half steps between are transitions.
+    The code of each such point is the deck's own record of it, which must be a whole number."""
     picked = [index for index, value in enumerate(sweep) if abs(value - round(value)) < 1e-6]
-    codes = [float(round(sweep[index])) for index in picked]
+    codes = []
+    for index in picked:
+        if abs(read[index] - round(read[index])) > 1e-6:
+            raise MeasureError(f"sweep point {sweep[index]:g} reads code {read[index]:g}, not a whole code")
+        codes.append(float(round(read[index])))
     return (codes, *([column[index] for index in picked] for column in columns))
 
 
@@ -206,19 +215,33 @@ def worst_code_error(time, value, samples, low, high):
 # bench post-processing
 
 def post_linearity(folder):
-    table = read_table(folder / "linearity.txt", ["v-sweep", "vtap", "vout"])
-    codes, tap, out = plateau_codes(table["v-sweep"], table["vtap"], table["vout"])
+    table = read_table(folder / "linearity.txt", ["v-sweep", "code", "vtap", "vout"])
+    codes, tap, out = plateau_codes(table["v-sweep"], table["code"], table["vtap"], table["vout"])
     dnl, inl = linearity(codes, tap, out)
     print(f"dnl_lsb = {dnl:.6g}")
     print(f"inl_lsb = {inl:.6g}")
 
 
 def reached(time, value, start, stop, target, lsb, tolerance):
-    """Settling time inside the window, or the whole window where the end lies off the target."""
+    """Settling time inside the window, or NEVER_S where the end lies off the target."""
     final = value_at(time, value, stop)
     if abs(final - target) > tolerance * lsb:
-        return stop - start
+        print(f"note: the run ends {(final - target) / lsb:+.3g} LSB from its code, which it never reached",
+              file=sys.stderr)
+        return NEVER_S
     return settle_time(time, value, start, stop, 0.5 * lsb)
+
+
+def first_rise(time, value, level, start):
+    """Instant of the first rising crossing of level after start, interpolated."""
+    for index in range(1, len(time)):
+        if time[index] <= start:
+            continue
+        before, after = value[index - 1], value[index]
+        if before <= level < after:
+            moment = time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1])
+            return max(moment, start)
+    raise MeasureError(f"the waveform never rises through {level:g} after {start:g} s")
 
 
 def print_pins(table, start, stop, edge):
@@ -247,12 +270,17 @@ def post_settle(folder, rise, fall, stop, low, high):
 
 
 def post_wake(folder, start, stop, code, low, high):
-    table = read_waveform(folder / "wake.txt", ["vout", "irefh", "irefl"])
+    table = read_waveform(folder / "wake.txt", ["vout", "irefh", "irefl", "ready", "dvdd"])
+    time, vout = table["time"], table["vout"]
     lsb = (high - low) / CODES
-    final = value_at(table["time"], table["vout"], stop)
-    wake = reached(table["time"], table["vout"], start, stop, low + code * lsb, lsb, 4)
+    final = value_at(time, vout, stop)
+    wake = reached(time, vout, start, stop, low + code * lsb, lsb, 4)
     print(f"wake_final_error_lsb = {(final - low - code * lsb) / lsb:.6g}")
     print(f"wake_us = {wake * 1e6:.6g}")
+
+    # READY against the output's own settled value, so that the static offset drops out
+    ready_at = first_rise(time, table["ready"], max(table["dvdd"]) / 2, start)
+    print(f"ready_settled_error_lsb = {(value_at(time, vout, ready_at) - final) / lsb:.6g}")
     print_pins(table, start, stop, "wake")
 
 

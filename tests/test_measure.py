@@ -1,5 +1,7 @@
 """Tests of the bench measurements"""
 
+import contextlib
+import io
 import math
 import shutil
 import tempfile
@@ -69,8 +71,8 @@ class Linearity(unittest.TestCase):
 
 class Sweep(unittest.TestCase):
     def figures(self, name):
-        rows = table(name, ["v-sweep", "vtap", "vout"])
-        codes, tap, out = measure.plateau_codes(rows["v-sweep"], rows["vtap"], rows["vout"])
+        rows = table(name, ["v-sweep", "code", "vtap", "vout"])
+        codes, tap, out = measure.plateau_codes(rows["v-sweep"], rows["code"], rows["vtap"], rows["vout"])
         return measure.linearity(codes, tap, out)
 
     def test_codes_read_on_whole_steps(self):
@@ -81,6 +83,10 @@ class Sweep(unittest.TestCase):
     def test_missing_code_fails(self):
         with self.assertRaises(measure.MeasureError):
             self.figures("sweep_missing_code.txt")
+
+    def test_point_between_codes_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.figures("sweep_fractional_code.txt")
 
     def test_bench_folder_reads_the_sweep(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -117,11 +123,12 @@ class Transients(unittest.TestCase):
         self.assertAlmostEqual(up, 2e6, delta=2e4)
         self.assertAlmostEqual(down, -1e6, delta=1e4)
 
-    def test_stuck_output_takes_whole_window(self):
-        # the rising edge ends at 1.3 V, so a target of code 128 is missed
+    def test_stuck_output_never_reaches(self):
+        # the rising edge ends at 1.3 V, so a target of code 128 is missed, and its time fails every limit
         missed = measure.reached(self.time, self.vout, 1e-6, 5e-6, 0.8, LSB, 4)
         met = measure.reached(self.time, self.vout, 1e-6, 5e-6, 1.3, LSB, 4)
-        self.assertAlmostEqual(missed, 4e-6, delta=1e-12)
+        self.assertEqual(missed, measure.NEVER_S)
+        self.assertGreater(missed, 10e-6)
         self.assertLess(met, 1e-6)
 
     def test_window_outside_run_fails(self):
@@ -135,6 +142,69 @@ class Transients(unittest.TestCase):
     def test_backwards_time_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.read_waveform(CASES / "settle_time_backwards.txt", ["vout"])
+
+
+class WakeFigures(unittest.TestCase):
+    """post_wake on records with VOUT rising at 4.5 us, READY at a chosen instant, code 200."""
+
+    TARGET = 0.3 + 200 * LSB
+
+    def run_post(self, rows, header=("time", "v(vout)", "irefh", "irefl", "v(ready)", "v(dvdd)")):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        lines = [" ".join(header)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+        (folder / "wake.txt").write_text("\n".join(lines) + "\n")
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            measure.post_wake(folder, 2e-6, 6.5e-6, 200, 0.3, 1.3)
+        figures = {}
+        for line in output.getvalue().splitlines():
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+        return figures
+
+    def record(self, final, ready_at, lag_lsb=0.0):
+        """VOUT settles on final with a 50 ns time constant from 4.5 us, plus a step of lag_lsb
+        that holds until 5.5 us; READY rises at ready_at."""
+        rows = []
+        for step in range(651):
+            time = step * 10e-9
+            vout = 0.0 if time < 4.5e-6 else final * (1 - math.exp(-(time - 4.5e-6) / 50e-9))
+            if 4.5e-6 <= time < 5.5e-6:
+                vout += lag_lsb * LSB
+            rows.append((time, vout, 0.0, 0.0, 1.2 * (time >= ready_at), 1.2))
+        return rows
+
+    def test_output_that_never_reaches_its_code_fails_every_limit(self):
+        figures = self.run_post(self.record(self.TARGET - 20 * LSB, 5.2e-6))
+        self.assertGreater(figures["wake_us"], 10)
+        self.assertAlmostEqual(figures["wake_final_error_lsb"], -20, delta=0.01)
+        self.assertAlmostEqual(figures["ready_settled_error_lsb"], 0.0, delta=0.01)
+
+    def test_settled_output_gives_its_time(self):
+        figures = self.run_post(self.record(self.TARGET, 5.2e-6))
+        expected = 2.5 + 0.05 * math.log(self.TARGET / (0.5 * LSB))
+        self.assertAlmostEqual(figures["wake_us"], expected, delta=0.02)
+
+    def test_ready_error_against_the_settled_output(self):
+        # the run ends 3 LSB off the code, which the READY figure must not count
+        for lag in (0.3, -0.3, 0.6):
+            figures = self.run_post(self.record(self.TARGET - 3 * LSB, 5.3e-6, lag))
+            self.assertAlmostEqual(figures["ready_settled_error_lsb"], lag, delta=0.01)
+
+    def test_ready_after_the_lag_reads_settled(self):
+        figures = self.run_post(self.record(self.TARGET, 5.6e-6, 0.6))
+        self.assertAlmostEqual(figures["ready_settled_error_lsb"], 0.0, delta=0.01)
+
+    def test_ready_that_never_rises_fails(self):
+        rows = [row[:4] + (0.0, 1.2) for row in self.record(self.TARGET, 5.2e-6)]
+        with self.assertRaises(measure.MeasureError):
+            self.run_post(rows)
+
+    def test_record_without_ready_fails(self):
+        rows = [row[:4] for row in self.record(self.TARGET, 5.2e-6)]
+        with self.assertRaises(measure.MeasureError):
+            self.run_post(rows, header=("time", "v(vout)", "irefh", "irefl"))
 
 
 class Excursions(unittest.TestCase):
