@@ -254,6 +254,7 @@ module pulvid_logic_tb;
     endtask
 
     realtime start;
+    int      stopped_edges;
     real     phases [5] = '{1.0, 62.5, 125.0, 187.5, 249.0};
     int      phase_codes [5] = '{200, 0, 255, 128, 17};
 
@@ -382,6 +383,37 @@ module pulvid_logic_tb;
         clock_running = 1'b1;
         #(WAKE_NS);
         check_wake("CLK stopped twice", start, 1);
+
+        // CLK stopped while READY is high, a BGOOD dip, CLK restarted when READY falls
+        // READY low with PD low is the macro's clock request, so the bench answers it as a chip would.
+        power_down();
+        code = 8'd200;
+        release_at(30.0, start);
+        #(WAKE_NS);
+        check_wake("wake-up before CLK stops", start, 1);
+        @(negedge clk) clock_running = 1'b0;
+        #5000.0;
+        check(clk === 1'b0 && swen === 1'b1 && ready === 1'b1 && error_lsb() >= -0.5 && error_lsb() <= 0.5,
+              $sformatf("CLK stopped for 5 us with READY high: SWEN %b, READY %b, VOUT %.3f LSB from code %0d",
+                        swen, ready, error_lsb(), code));
+        fork
+            begin
+                @(negedge ready);
+                clock_running = 1'b1;
+            end
+        join_none
+        clear_records();
+        stopped_edges = edges;
+        avdd = 1.2;
+        #0.001;
+        check_held("BGOOD dip with CLK stopped, 1 ps after AVDD fell");
+        #2000.0;
+        check(clock_running && edges - stopped_edges == 8,
+              $sformatf("CLK restarted when READY fell: %0d CLK edges in the 2 us dip", edges - stopped_edges));
+        avdd = AVDD_V;
+        start = $realtime;
+        #(WAKE_NS);
+        check_wake("AVDD restored after a BGOOD dip with CLK stopped", start, 1);
 
         // READY against VOUT over the whole run
         failures += ready_episodes;
