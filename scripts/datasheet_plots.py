@@ -61,8 +61,8 @@ def run_figure(run, row, where):
 
 def transfer(path):
     """Codes, VOUT, INL at VOUT (endpoint fit) and DNL at TAP, each by code, in V and LSB."""
-    table = measure.read_table(path, ["v-sweep", "vtap", "vout"])
-    codes, tap, out = measure.plateau_codes(table["v-sweep"], table["vtap"], table["vout"])
+    table = measure.read_table(path, ["v-sweep", "code", "vtap", "vout"])
+    codes, tap, out = measure.plateau_codes(table["v-sweep"], table["code"], table["vtap"], table["vout"])
     # the linearity figures check that every code is there once and that the transfer rises
     measure.linearity(codes, tap, out)
     order = sorted(range(CODES), key=lambda index: codes[index])

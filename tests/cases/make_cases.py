@@ -2,9 +2,13 @@
 """Measurement test cases"""
 
 import math
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).parent
+sys.path.insert(0, str(HERE.parents[1] / "benches"))
+
+from code_bits import ORDER  # noqa: E402
 LOW, HIGH = 0.3, 1.3
 LSB = (HIGH - LOW) / 256
 
@@ -36,15 +40,20 @@ def main():
     falling = [(code, HIGH - code * LSB, HIGH - code * LSB) for code in range(256)]
     write("linearity_falling.txt", ["code", "vtap", "vout"], falling)
 
-    # a DC sweep as the linearity bench writes it: codes at whole sweep values, transitions between
-    # them far off the line, so that a sweep read at the half steps gives a wrong answer
+    # a DC sweep as the linearity bench writes it: the codes in the bench's order at whole sweep values,
+    # each with the code that the deck records, and transitions between them far off the line, so that
+    # a sweep read at the half steps or by its sweep value gives a wrong answer
     sweep = []
-    for code, tap, out in rows:
-        sweep.append((code, tap, out))
-        if code < 255:
-            sweep.append((code + 0.5, tap + 20 * LSB, out - 20 * LSB))
-    write("sweep_known.txt", ["v-sweep", "vtap", "vout"], sweep)
-    write("sweep_missing_code.txt", ["v-sweep", "vtap", "vout"], [row for row in sweep if row[0] != 77])
+    for step, code in enumerate(ORDER):
+        _, tap, out = rows[code]
+        sweep.append((step, code, tap, out))
+        if step < 255:
+            sweep.append((step + 0.5, (code + ORDER[step + 1]) / 2, tap + 20 * LSB, out - 20 * LSB))
+    header = ["v-sweep", "code", "vtap", "vout"]
+    write("sweep_known.txt", header, sweep)
+    write("sweep_missing_code.txt", header, [row for row in sweep if row[1] != 77])
+    write("sweep_fractional_code.txt", header, [(row[0], row[1] + 0.4 if row[1] == 77 else row[1], *row[2:])
+                                                for row in sweep])
 
     # settling: 1 V exponential steps with a 100 ns time constant, up at 1 us, down at 5 us
     tau, rows = 100e-9, []
