@@ -29,7 +29,7 @@ While the switch is open, VOUT is pulled to VSS.
 
 D[7:0] is straight binary and may change at any time; the decoder breaks the old row and column selects before it makes the new ones.
 PD high powers the macro down.
-CLK must run at 4 MHz from the release of PD until READY rises; it may stop afterwards, because the sequencer then holds its state.
+CLK must run at 4 MHz whenever PD is low and READY is low, so READY low with PD low is the macro's clock request. CLK may stop while READY is high, because the sequencer then holds its state. If AVDD dips far enough to drop BGOOD, READY falls and the count starts again, and only CLK edges bring the switch back, so restart CLK when READY falls. READY then returns a full count after BGOOD (the logic bench's case with CLK stopped after READY and a BGOOD dip).
 Start the regulator once READY is high.
 
 Ports

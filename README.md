@@ -10,7 +10,7 @@ Two techniques set pulvid apart:
 - **The output switch is the load-isolation resistor.** The buffer takes its feedback at VFB, ahead of the output transmission gate, so the switch's 1 to 3 kohm isolates the 20 pF load from the loop and adds a left-half-plane zero with it. A class-AB output stage gives both edges far more than its 23 uA quiescent current, and a 3.0 pF Miller capacitor with a 14 uA tail settles a full-scale step in about 0.5 us at typical.
 - **The wake-up is gated by the bias itself.** The bias reports BGOOD once its current is up and AVDD has headroom for the input pair at code 255. The sequencer counts eight CLK cycles only after PD is released and BGOOD is high, closes the switch, and raises READY four cycles later, so the switch never closes on an unbiased buffer and READY never rises on a slewing output. PD and SWEN pass through fail-safe level shifters, so a missing DVDD holds the macro in power-down with the switch open.
 
-The tap matrix switches break before they make: the decoder's predecode gates fall fast and rise 5 to 14 ns late, so the string is never shorted through two selects. In power-down the decoder selects code 0 and only the top cut switch opens, so the string, the column lines and TAP rest at VREFL. The string and matrix are drawn in Magic, with the 16 rows of the serpentine placed in an order that cancels a linear gradient in both directions, and every macro bench simulates the extracted core.
+The tap matrix switches break before they make: the decoder's predecode gates fall fast and rise 5 to 14 ns late, so the string is never shorted through two selects. In power-down the decoder selects code 0 and only the top cut switch opens, so the string, the column lines and TAP rest at VREFL. The string and matrix are drawn in Magic, and every macro bench simulates the extracted core. The 16 rows of the serpentine are placed in an order that cuts the INL from a linear gradient across the rows (along y) eightfold, from 0.046 LSB for rows in string order to 0.0058 LSB at 1 %/mm. Along a row (x) the serpentine itself folds every row back on the one before, which leaves 0.0019 LSB at 1 %/mm, and the row order does not change that figure (`scripts/gradient_inl.py` on the drawn placement, run by `make test`).
 
 The analog blocks use sg13_hv devices on AVDD (3.0 to 3.6 V). The code, PD and the 4 MHz clock arrive on DVDD (1.08 to 1.32 V).
 
@@ -21,7 +21,7 @@ A real-number SystemVerilog model of the whole macro (`model/pulvid.sv`) serves 
 ```
  D[7:0] --> lshift x8 --> decode (break-before-make) --ROW/ROWB[15:0], COL/COLB[15:0]--+
                                                                                       v
- VREFH --> cut --+-- string, 256 x rppd, 16 rows in gradient-cancelling order --+--> cut (held on) --> VREFL
+ VREFH --> cut --+-- string, 256 x rppd, 16 rows, y-gradient-cancelling order --+--> cut (held on) --> VREFL
                  |                core: string + TG matrix, drawn               |
                  +------------------------------ TAP ---------------------------+
                                                   |
@@ -156,7 +156,7 @@ Its defaults are the typical block figures of the model bench. For another corne
 | VREFH, VREFL | input | 1.3 V, 0.3 V | string ends, each from a source of about 54 ohm with 5 pF at the pin |
 | D7 to D0 | input | DVDD | code, straight binary |
 | PD | input | DVDD | power-down, high is down |
-| CLK | input | DVDD | 4 MHz sequencer clock |
+| CLK | input | DVDD | 4 MHz sequencer clock, needed whenever PD is low and READY is low, free to stop while READY is high |
 | VOUT | output | 0.3 to 1.3 V | setpoint, 20 pF load, held at VSS while disconnected |
 | READY | output | DVDD | high four clock cycles after VOUT is connected |
 
