@@ -53,6 +53,10 @@ Linearity sweep through the decoder needed gmin stepping
    A DC sweep of the code bits through the decoder, with the buffer's loop closed around TAP, fell back to gmin stepping at 24 of 128 points (typical), and a whole sweep took over 15 minutes. Each code step flips decoder gates at once, so TAP is left without a path in the first Newton steps and the buffer's loop carries the error.
    The bench now drives the row and column selects at AVDD level, the new line rising before the old one falls, so TAP moves by one LSB without a jump. A sample takes 15 s, and the decode bench checks the decoder's 256 patterns on its own.
 
+Linearity through the decoder fell back to gmin stepping
+   Driving the converter's D and DB at AVDD level in code order, with both lines of each changing bit low between codes, the DC sweep fell back to gmin stepping at every row boundary and took 7.1 minutes at typical (linearity). A change of D4 with both its lines low turns every column line on through the fold, so with two rows selected 32 taps are shorted to TAP and to one another. Swapping D and DB in one step fell back to gmin stepping at almost every code, because Newton's first iterates leave TAP with no path.
+   The sweep now visits the codes in an order that flips one bit a step and D4 only once, with both lines of that bit low in between, and the deck records the code that each point reads. The run takes 4.8 minutes at typical, of which about 7 s is the first operating point. Each code step still takes 70 to 100 Newton iterations in the decoder alone, because its stack nodes converge slowly, so the bench costs several times the old select-driven sweep.
+
 Taps 0.2 mV off at the default tolerance
    With reltol 1e-4 some taps of the DC sweep settled 0.2 mV away from their neighbours' line, 0.05 LSB of DNL with no mismatch at all (linearity, typical, code 15, then code 13 on a rerun).
    The linearity and mid-code benches set reltol 1e-6, which brings the nominal DNL to 1e-4 LSB.
