@@ -27,7 +27,7 @@ VIN vsrc 0 0.8
 XRIN vsrc inp 0 rppd w=1u l=115u m=1 b=0
 
 * buffer in unity gain, 20 pF load
-X1 inp vfb vfb vout ibias en enb swen swenb avdd 0 pulvid_buffer
+X1 inp vfb vfb vout ibias en enb swen swenb swenb avdd 0 pulvid_buffer
 XCL vout 0 cap_cmim w=115.47u l=115.47u m=1
 
 .control

@@ -27,7 +27,7 @@ VIN vsrc 0 PULSE(0.3 1.2961 1u 2n 2n 5u 10u)
 XRIN vsrc inp 0 rppd w=1u l=115u m=1 b=0
 
 * buffer in unity gain, 20 pF load behind an ammeter
-X1 inp vfb vfb vout ibias en enb swen swenb avdd 0 pulvid_buffer
+X1 inp vfb vfb vout ibias en enb swen swenb swenb avdd 0 pulvid_buffer
 VCL vout vout_c 0
 XCL vout_c 0 cap_cmim w=115.47u l=115.47u m=1
 

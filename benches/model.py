@@ -78,7 +78,7 @@ def buffer_dc_deck(environment):
     lines += ["", "* bias and buffer as in the signal path, input from an ideal source, 20 pF load",
               f"VIN inp 0 {(VREFH + VREFL) / 2}",
               "XBIAS vrefh ibias bgood en enb avdd 0 pulvid_bias",
-              "XBUF inp vfb vfb vout ibias en enb swen swenb avdd 0 pulvid_buffer",
+              "XBUF inp vfb vfb vout ibias en enb swen swenb swenb avdd 0 pulvid_buffer",
               "XCL vout 0 cap_cmim w=115.5u l=115.5u m=1", "",
               ".options klu itl1=500 srcsteps=100 reltol=1e-6", "",
               ".control", "set wr_singlescale", "set wr_vecnames",
@@ -100,7 +100,7 @@ def step_deck(environment):
               f"VIN inp 0 PWL(0 {STEP_LOW} {RISE_AT} {STEP_LOW} {RISE_AT + 2e-9} {STEP_HIGH} "
               f"{FALL_AT} {STEP_HIGH} {FALL_AT + 2e-9} {STEP_LOW})",
               "XBIAS vrefh ibias bgood en enb avdd 0 pulvid_bias",
-              "XBUF inp vfb vfb vout ibias en enb swen swenb avdd 0 pulvid_buffer",
+              "XBUF inp vfb vfb vout ibias en enb swen swenb swenb avdd 0 pulvid_buffer",
               "XCL vout 0 cap_cmim w=115.5u l=115.5u m=1", "",
               "* time steps of at most 4 ns through the steps",
               f".tran 1n {STEP_STOP} 0 4n", "",
@@ -121,7 +121,7 @@ def macro_deck(environment, codes, vdd):
     lines += drivers([("en", "{vdd}"), ("enb", 0), ("sw", "{vdd}"), ("swb", 0)])
     bits = " ".join(f"d{bit}" for bit in range(7, -1, -1))
     inverse = " ".join(f"db{bit}" for bit in range(7, -1, -1))
-    lines += ["", f"XDUT avdd 0 vrefh vrefl {bits} {inverse} en enb sw swb vout bgood pulvid_dac",
+    lines += ["", f"XDUT avdd 0 vrefh vrefl {bits} {inverse} en enb sw swb swb vout bgood pulvid_dac",
               "XCL vout 0 cap_cmim w=115.5u l=115.5u m=1", "",
               "* more Newton iterations before gmin stepping, and a tolerance that holds the output to a few uV",
               ".options klu itl1=500 srcsteps=100 reltol=1e-6", "", ".control"]

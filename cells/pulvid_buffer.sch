@@ -14,8 +14,9 @@ C {devices/ipin.sym} -300 0 0 0 {name=p6 lab=EN}
 C {devices/ipin.sym} -300 40 0 0 {name=p7 lab=ENB}
 C {devices/ipin.sym} -300 80 0 0 {name=p8 lab=SWEN}
 C {devices/ipin.sym} -300 120 0 0 {name=p9 lab=SWENB}
-C {devices/iopin.sym} -300 160 0 0 {name=p10 lab=AVDD}
-C {devices/iopin.sym} -300 200 0 0 {name=p11 lab=VSS}
+C {devices/ipin.sym} -300 160 0 0 {name=p10 lab=PULL}
+C {devices/iopin.sym} -300 200 0 0 {name=p11 lab=AVDD}
+C {devices/iopin.sym} -300 240 0 0 {name=p12 lab=VSS}
 T {bias mirrors} -100 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=8u w=10u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {bias diode, long for Ib_top and Ib_bot matching} 40 -50 0 0 0.2 0.2 {}
@@ -182,9 +183,9 @@ C {devices/lab_pin.sym} 280 1500 0 0 {name=l27_1 lab=SWENB}
 C {devices/lab_pin.sym} 320 1470 0 0 {name=l27_2 lab=VOUT}
 C {devices/lab_pin.sym} 320 1500 0 0 {name=l27_3 lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1500 0 0 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {VOUT pull-down while open, minimum size} 640 1450 0 0 0.2 0.2 {}
+T {VOUT pull-down, on its own control so that the hold leaves VOUT floating} 640 1450 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1470 0 0 {name=l28_0 lab=VOUT}
-C {devices/lab_pin.sym} 580 1500 0 0 {name=l28_1 lab=SWENB}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l28_1 lab=PULL}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l28_2 lab=VSS}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l28_3 lab=VSS}
 T {power-down clamps} -100 1640 0 0 0.3 0.3 {}

@@ -38,6 +38,9 @@ T {SWEN} -95 94 0 0 0.15 0.15 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=SWENB dir=in}
 L 4 -120 120 -100 120 {}
 T {SWENB} -95 114 0 0 0.15 0.15 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=PULL dir=in}
+L 4 -120 140 -100 140 {}
+T {PULL} -95 134 0 0 0.15 0.15 {}
 B 5 117.5 37.5 122.5 42.5 {name=AVDD dir=inout}
 L 4 100 40 120 40 {}
 T {AVDD} 95 34 0 1 0.15 0.15 {}

@@ -22,7 +22,7 @@ XLSSW SWEN swen_h swenb_h DVDD AVDD VSS pulvid_lshift_fs
 
 * converter
 XDAC AVDD VSS VREFH VREFL dh7 dh6 dh5 dh4 dh3 dh2 dh1 dh0 dhb7 dhb6 dhb5 dhb4 dhb3 dhb2 dhb1 dhb0
-+ en_h enb_h swen_h swenb_h VOUT bgood pulvid_dac
++ en_h enb_h swen_h swenb_h swenb_h VOUT bgood pulvid_dac
 
 * bias good to the sequencer
 XDSH bgood BGOOD_N DVDD VSS pulvid_dshift
