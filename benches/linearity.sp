@@ -64,7 +64,7 @@ XRSW sw_src sw 0 rppd w=0.5u l=2u b=0 m=1
 XRSWB swb_src swb 0 rppd w=0.5u l=2u b=0 m=1
 
 XDUT avdd 0 vrefh vrefl d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0
-+ en enb sw swb vout bgood pulvid_dac
++ en enb sw swb swb vout bgood pulvid_dac
 
 * 20 pF load
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
