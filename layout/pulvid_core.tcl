@@ -95,8 +95,6 @@ select top cell
 set unit_def [generate rppd w 2 l 4 bar 0 guard 0 vias 0]
 set nmos_def [generate sg13_hv_nmos w 0.6 l 0.45 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0]
 set pmos_def [generate sg13_hv_pmos w 0.6 l 0.45 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0]
-set cut_nmos_def [generate sg13_hv_nmos w 6 l 0.45 nf 4 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
-set cut_pmos_def [generate sg13_hv_pmos w 6 l 0.45 nf 8 viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0]
 
 
 # x of a point of the column at x0, counted from the mirrored side when asked
@@ -335,59 +333,51 @@ pin AVDD metal2 [lindex $left_avdd 0] [expr {$top_y - 1.0}] [lindex $left_avdd 1
 
 
 # cut switches
-# Each is an NMOS of 4 fingers and a PMOS of 8, drains on a metal2 bus below (the reference side),
-# sources on a metal2 bus above (the string side), gates taken up to metal3 above a drain finger.
-proc cut_switch {y0 reference string_slot n_gate p_gate} {
-    global cut_nmos_def cut_pmos_def left_edge left_vss left_avdd slot
+# Each is one NMOS with its drains on a metal2 bus below (the reference side), its sources on a metal2
+# bus above (the string side) and its gate taken up to metal3 above the second drain finger. Neither has
+# a PMOS, whose junctions at a reference pin would conduct into AVDD when AVDD is at 0 V.
+proc cut_switch {y0 reference string_slot fingers gate} {
+    global left_edge left_vss left_avdd slot
     set xn [expr {[lindex $left_avdd 0] - 14.8}]
-    set xp [expr {$xn + 4.6}]
+    set x_bus [expr {$xn + 12.2}]
     set yn [expr {$y0 + 0.5}]
 
-    place $cut_nmos_def $xn $yn
-    place $cut_pmos_def $xp $y0
+    place [generate sg13_hv_nmos w 6 l 0.45 nf $fingers viasrc 0 viadrn 0 viagate 0 conn_gates 1 botc 0] $xn $yn
 
-    # fingers: NMOS at 0.02 + 0.83 i from yn + 0.25, PMOS at 0.64 + 0.83 i from y0 + 0.69, each 5.86 long
-    set drains {}
-    set sources {}
-    for {set i 0} {$i < 5} {incr i} {
-        lappend [expr {$i % 2 ? "sources" : "drains"}] [list [expr {$xn + 0.02 + 0.83 * $i}] [expr {$yn + 0.25}]]
+    # fingers at 0.02 + 0.83 i from yn + 0.25, each 5.86 long, drains first
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [expr {$xn + 0.02 + 0.83 * $i}]
+        set y [expr {$yn + 0.25}]
+        if {$i % 2} {
+            rect via1 [expr {$x + 0.005}] [expr {$y + 0.8}] [expr {$x + 0.255}] [expr {$y + 5.80}]
+            rect metal2 [expr {$x + 0.005}] [expr {$y + 0.75}] [expr {$x + 0.255}] [expr {$y0 + 10.2}]
+        } else {
+            rect via1 [expr {$x + 0.005}] [expr {$y + 0.06}] [expr {$x + 0.255}] [expr {$y + 5.0}]
+            rect metal2 [expr {$x + 0.005}] [expr {$y0 - 0.5}] [expr {$x + 0.255}] [expr {$y + 5.05}]
+        }
     }
-    for {set i 0} {$i < 9} {incr i} {
-        lappend [expr {$i % 2 ? "sources" : "drains"}] [list [expr {$xp + 0.64 + 0.83 * $i}] [expr {$y0 + 0.69}]]
-    }
-    foreach finger $drains {
-        lassign $finger x y
-        rect via1 [expr {$x + 0.005}] [expr {$y + 0.06}] [expr {$x + 0.255}] [expr {$y + 5.0}]
-        rect metal2 [expr {$x + 0.005}] [expr {$y0 - 0.5}] [expr {$x + 0.255}] [expr {$y + 5.05}]
-    }
-    foreach finger $sources {
-        lassign $finger x y
-        rect via1 [expr {$x + 0.005}] [expr {$y + 0.8}] [expr {$x + 0.255}] [expr {$y + 5.80}]
-        rect metal2 [expr {$x + 0.005}] [expr {$y + 0.75}] [expr {$x + 0.255}] [expr {$y0 + 10.2}]
-    }
-    rect metal2 $left_edge [expr {$y0 - 1.1}] [expr {$xp + 7.6}] [expr {$y0 - 0.5}]
-    rect metal2 [expr {$xn}] [expr {$y0 + 8.6}] [expr {$xp + 7.6}] [expr {$y0 + 10.2}]
+    rect metal2 $left_edge [expr {$y0 - 1.1}] $x_bus [expr {$y0 - 0.5}]
+    rect metal2 $xn [expr {$y0 + 8.6}] $x_bus [expr {$y0 + 10.2}]
     pin $reference metal2 $left_edge [expr {$y0 - 1.1}] [expr {$left_edge + 0.5}] [expr {$y0 - 0.5}]
 
     # string side out on metal3 to its row end
-    rect via2 [expr {$xp + 6.65}] [expr {$y0 + 8.65}] [expr {$xp + 7.55}] [expr {$y0 + 10.15}]
-    row_end 0.0 [expr {$string_slot * $slot}] [expr {$xp + 6.6}]
+    rect via2 [expr {$x_bus - 0.95}] [expr {$y0 + 8.65}] [expr {$x_bus - 0.05}] [expr {$y0 + 10.15}]
+    row_end 0.0 [expr {$string_slot * $slot}] [expr {$x_bus - 1.0}]
 
-    # gates, above the second drain finger of each device, the PMOS one higher to pass the NMOS
-    foreach {x y_bar rise net} [list [expr {$xn + 1.81}] [expr {$yn + 6.32}] 0.28 $n_gate [expr {$xp + 2.43}] [expr {$y0 + 6.76}] 1.14 $p_gate] {
-        set y [expr {$y_bar + $rise}]
-        rect metal1 [expr {$x - 0.145}] $y_bar [expr {$x + 0.145}] [expr {$y + 0.2}]
-        via via1 $x $y
-        rect metal2 [expr {$x - 0.165}] [expr {$y - 0.25}] [expr {$x + 0.165}] [expr {$y + 0.25}]
-        via via2 $x $y
-        switch -- $net {
-            AVDD { rect metal3 $x [expr {$y - 0.25}] [expr {[lindex $left_avdd 0] + 1.0}] [expr {$y + 0.25}]
-                   via via2 [expr {[lindex $left_avdd 0] + 1.0}] $y }
-            VSS  { rect metal3 $x [expr {$y - 0.25}] [expr {[lindex $left_vss 0] + 1.0}] [expr {$y + 0.25}]
-                   via via2 [expr {[lindex $left_vss 0] + 1.0}] $y }
-            default { rect metal3 $left_edge [expr {$y - 0.25}] $x [expr {$y + 0.25}]
-                      pin $net metal3 $left_edge [expr {$y - 0.25}] [expr {$left_edge + 0.5}] [expr {$y + 0.25}] }
-        }
+    # gate
+    set x [expr {$xn + 1.81}]
+    set y_bar [expr {$yn + 6.32}]
+    set y [expr {$y_bar + 0.28}]
+    rect metal1 [expr {$x - 0.145}] $y_bar [expr {$x + 0.145}] [expr {$y + 0.2}]
+    via via1 $x $y
+    rect metal2 [expr {$x - 0.165}] [expr {$y - 0.25}] [expr {$x + 0.165}] [expr {$y + 0.25}]
+    via via2 $x $y
+    if {$gate eq "AVDD"} {
+        rect metal3 $x [expr {$y - 0.25}] [expr {[lindex $left_avdd 0] + 1.0}] [expr {$y + 0.25}]
+        via via2 [expr {[lindex $left_avdd 0] + 1.0}] $y
+    } else {
+        rect metal3 $left_edge [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+        pin $gate metal3 $left_edge [expr {$y - 0.25}] [expr {$left_edge + 0.5}] [expr {$y + 0.25}]
     }
 
     # substrate tie left of the NMOS, to the VSS strap on metal3 below the drain bus
@@ -399,19 +389,16 @@ proc cut_switch {y0 reference string_slot n_gate p_gate} {
     rect metal2 [expr {$xn - 1.165}] [expr {$y0 - 2.2}] [expr {$xn - 0.835}] [expr {$y0 - 1.6}]
     rect metal3 [expr {$xn - 1.3}] [expr {$y0 - 2.15}] [expr {[lindex $left_vss 0] + 1.0}] [expr {$y0 - 1.65}]
     via via2 [expr {[lindex $left_vss 0] + 1.0}] [expr {$y0 - 1.9}]
-
-    # NWell tie right of the PMOS, to the AVDD strap on metal1
-    rect nwell $xp $y0 [expr {$xp + 9.4}] [expr {$y0 + 7.24}]
-    rect nsd [expr {$xp + 8.3}] [expr {$y0 + 0.62}] [expr {$xp + 8.8}] [expr {$y0 + 6.62}]
-    rect nsc [expr {$xp + 8.37}] [expr {$y0 + 0.69}] [expr {$xp + 8.73}] [expr {$y0 + 6.55}]
-    rect metal1 [expr {$xp + 8.3}] [expr {$y0 + 0.62}] [expr {$xp + 8.8}] [expr {$y0 + 6.62}]
-    rect metal1 [expr {$xp + 8.3}] [expr {$y0 + 3.0}] [expr {[lindex $left_avdd 1]}] [expr {$y0 + 3.6}]
-    strap_vias {*}$left_avdd [expr {$y0 + 3.0}]
 }
 
-# The VREFH switch opens with EN; the VREFL one is held on.
-cut_switch [expr {[lindex $row_slot 15] * $slot + $junction_y - 9.4}] VREFH [lindex $row_slot 15] EN ENB
-cut_switch [expr {[lindex $row_slot 0] * $slot + $junction_y - 9.4}] VREFL [lindex $row_slot 0] AVDD VSS
+# The VREFH switch opens with EN. The VREFL one, half as wide, is held on by AVDD.
+set top_cut_y [expr {[lindex $row_slot 15] * $slot + $junction_y - 9.4}]
+cut_switch $top_cut_y VREFH [lindex $row_slot 15] 10 EN
+cut_switch [expr {[lindex $row_slot 0] * $slot + $junction_y - 9.4}] VREFL [lindex $row_slot 0] 5 AVDD
+
+# ENB stays a pin of the core, with nothing inside on it since the top cut switch lost its PMOS
+rect metal3 $left_edge [expr {$top_cut_y + 7.75}] [expr {$left_edge + 2.0}] [expr {$top_cut_y + 8.25}]
+pin ENB metal3 $left_edge [expr {$top_cut_y + 7.75}] [expr {$left_edge + 0.5}] [expr {$top_cut_y + 8.25}]
 
 
 # write the GDS
