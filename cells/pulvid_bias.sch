@@ -103,6 +103,36 @@ C {devices/lab_pin.sym} 1180 750 0 0 {name=l54 lab=ENB}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l56 lab=VSS}
 T {minimum, static node} 1260 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 750 0 0 {name=MN18 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 720 0 0 {name=l200 lab=S1}
+C {devices/lab_pin.sym} 1580 750 0 0 {name=l201 lab=ENB}
+C {devices/lab_pin.sym} 1620 780 0 0 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} 1620 750 0 0 {name=l203 lab=VSS}
+T {minimum, source of MN1, behind MC1} 1660 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 750 0 0 {name=MN19 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 720 0 0 {name=l204 lab=S3}
+C {devices/lab_pin.sym} 1980 750 0 0 {name=l205 lab=ENB}
+C {devices/lab_pin.sym} 2020 780 0 0 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 2020 750 0 0 {name=l207 lab=VSS}
+T {minimum, resistor chain, behind MC2} 2060 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 750 0 0 {name=MN20 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 720 0 0 {name=l208 lab=S4}
+C {devices/lab_pin.sym} 2380 750 0 0 {name=l209 lab=ENB}
+C {devices/lab_pin.sym} 2420 780 0 0 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 2420 750 0 0 {name=l211 lab=VSS}
+T {minimum, source of MN3, behind MC3} 2460 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 750 0 0 {name=MN21 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 720 0 0 {name=l212 lab=T}
+C {devices/lab_pin.sym} 2780 750 0 0 {name=l213 lab=ENB}
+C {devices/lab_pin.sym} 2820 780 0 0 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 2820 750 0 0 {name=l215 lab=VSS}
+T {minimum, replica chain, behind MP7} 2860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 750 0 0 {name=MN22 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3220 720 0 0 {name=l216 lab=XM}
+C {devices/lab_pin.sym} 3180 750 0 0 {name=l217 lab=ENB}
+C {devices/lab_pin.sym} 3220 780 0 0 {name=l218 lab=VSS}
+C {devices/lab_pin.sym} 3220 750 0 0 {name=l219 lab=VSS}
+T {minimum, start-up stack, behind MP4} 3260 790 0 0 0.2 0.2 {}
 T {start-up} -100 910 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MN5 w=0.5u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l57 lab=VP}
