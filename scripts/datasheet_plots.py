@@ -107,14 +107,14 @@ def wake_traces(path):
 
 
 def read_pdtemp(path):
-    """Power-down currents against temperature by corner, in nA: sorted (temp C, AVDD and references, DVDD,
-    and the same two with 10 Tohm node shunts), and the AVDD of the sweep in V."""
+    """Power-down currents against temperature by corner, in nA: sorted (temp C, AVDD and references, DVDD),
+    and the AVDD of the sweep in V."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     with open(path, newline="") as stream:
         lines = list(csv.reader(stream))
-    header = ["corner", "temp_c", "vdd_v", "ipd_na", "idvdd_pd_na", "ipd_low_shunt_na", "idvdd_low_shunt_na"]
+    header = ["corner", "temp_c", "vdd_v", "ipd_na", "idvdd_pd_na"]
     if not lines or lines[0] != header:
         raise PlotError(f"{path}: the header is not {','.join(header)}")
     sweep, supplies = {}, set()
@@ -125,8 +125,9 @@ def read_pdtemp(path):
             temp, vdd, *currents = (float(field) for field in fields[1:])
         except ValueError:
             raise PlotError(f"{path}, line {number}: cannot read {','.join(fields)}") from None
-        if not all(math.isfinite(value) for value in (temp, vdd, *currents)) or min(currents) <= 0:
-            raise PlotError(f"{path}, line {number}: currents must be positive and finite")
+        # With no node shunts a cold leakage can come out a few fA below zero, so only finiteness is required.
+        if not all(math.isfinite(value) for value in (temp, vdd, *currents)):
+            raise PlotError(f"{path}, line {number}: currents must be finite")
         points = sweep.setdefault(fields[0], [])
         if any(temp == point[0] for point in points):
             raise PlotError(f"{path}, line {number}: {fields[0]} at {temp:g} C is repeated")
@@ -215,9 +216,9 @@ def draw_pdtemp(path, out):
     plot, axis = figure()
     for index, (corner, points) in enumerate(sweep.items()):
         temps = [point[0] for point in points]
-        axis.semilogy(temps, [point[1] for point in points], marker="o", color=f"C{index}", label=f"{corner}, 1 Tohm node shunts")
-        axis.semilogy(temps, [point[3] for point in points], marker="s", linestyle="--", color=f"C{index}",
-                      label=f"{corner}, 10 Tohm node shunts")
+        axis.plot(temps, [point[1] for point in points], marker="o", color=f"C{index}", label=corner)
+    # a log scale above 0.01 nA, linear through zero, where the cold points sit
+    axis.set_yscale("symlog", linthresh=0.01)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("AVDD and reference current (nA)")
     axis.legend(fontsize=7)

@@ -146,13 +146,24 @@ class PlotData(unittest.TestCase):
     def test_pdtemp(self):
         sweep, supply = datasheet_plots.read_pdtemp(CASES / "pdtemp_known.csv")
         self.assertEqual(supply, 3.6)
-        self.assertEqual(sweep["typical"], [(-40.0, 10.7, 1.76, 1.08, 1.51), (125.0, 26.7, 153.0, 17.6, 152.0)])
-        self.assertEqual(sweep["fast_hot"][1], (125.0, 48.9, 829.0, 39.7, 829.0))
+        # sorted by temperature, the cold point kept with its sign
+        self.assertEqual(sweep["typical"], [(-40.0, -0.0014, 1.51), (125.0, 17.6, 152.0)])
+        self.assertEqual(sweep["fast_hot"], [(27.0, 2.2, 37.8), (125.0, 39.7, 829.0)])
 
     def test_broken_pdtemp_fails(self):
-        for name in ("pdtemp_garbled.csv", "pdtemp_two_supplies.csv", "pdtemp_old_columns.csv", "no_such.csv"):
+        for name in ("pdtemp_garbled.csv", "pdtemp_two_supplies.csv", "pdtemp_shunt_columns.csv", "no_such.csv"):
             with self.assertRaises(datasheet_plots.PlotError, msg=name):
                 datasheet_plots.read_pdtemp(CASES / name)
+
+    def test_pdtemp_nan_or_repeated_point_fails(self):
+        header = "corner,temp_c,vdd_v,ipd_na,idvdd_pd_na\n"
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "pdtemp.csv"
+            for rows in ("typical,27,3.6,1.1,4.7\ntypical,125,3.6,nan,152\n",
+                         "typical,125,3.6,17.6,152\ntypical,125,3.6,17.6,152\n"):
+                path.write_text(header + rows)
+                with self.assertRaises(datasheet_plots.PlotError, msg=rows):
+                    datasheet_plots.read_pdtemp(path)
 
     def test_folder_and_figure_of_a_run(self):
         folder, where = datasheet_plots.point_folder(CASES / "midcode_known", "midcode", "typical")

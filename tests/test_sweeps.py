@@ -18,14 +18,11 @@ import measure  # noqa: E402
 import noise_sum  # noqa: E402
 import sweeps  # noqa: E402
 
-PDTEMP = """power_pd typical temp=-40.0 vdd=3.6: ipd_na=10.677, idvdd_pd_na=1.7605, vout_pd_mv=1e-06
-power_pd typical temp=125.0 vdd=3.6: ipd_na=26.724, idvdd_pd_na=152.72, vout_pd_mv=0.00023
+PDTEMP = """power_pd typical temp=-40.0 vdd=3.6: ipd_na=-0.0014, idvdd_pd_na=1.5078, vout_pd_mv=1e-07
+power_pd typical temp=125.0 vdd=3.6: ipd_na=17.551, idvdd_pd_na=152.46, vout_pd_mv=0.0002
 power_pd fast_hot temp=-40.0 vdd=3.6: ngspice: Error: no convergence; see build/sweeps/x/run.log
-power_pd fast_hot temp=125.0 vdd=3.6: ipd_na=48.914, idvdd_pd_na=829.33, vout_pd_mv=0.00048
-power_pd_low_shunt typical temp=-40.0 vdd=3.6: ipd_na=1.078, idvdd_pd_na=1.5078, vout_pd_mv=1e-07
-power_pd_low_shunt typical temp=125.0 vdd=3.6: ipd_na=17.551, idvdd_pd_na=152.46, vout_pd_mv=0.0002
-power_pd_low_shunt fast_hot temp=-40.0 vdd=3.6: ipd_na=1.5, idvdd_pd_na=9.1, vout_pd_mv=1e-07
-power_pd_low_shunt fast_hot temp=125.0 vdd=3.6: ipd_na=39.741, idvdd_pd_na=829.05, vout_pd_mv=0.0004
+power_pd fast_hot temp=125.0 vdd=3.6: ipd_na=39.741, idvdd_pd_na=829.05, vout_pd_mv=0.0004
+power_pd_low_shunt typical temp=27.0 vdd=3.6: ipd_na=1.1, idvdd_pd_na=4.7, vout_pd_mv=1e-07
 Not a sign-off. Schematic of pulvid_lshift; runs in build/sweeps/x/spec
 """
 
@@ -100,15 +97,22 @@ class Midcode(unittest.TestCase):
 class Printed(unittest.TestCase):
     def test_pdtemp_points_and_failures(self):
         records, missing, failures = sweeps.pdtemp_records(PDTEMP, ["typical", "fast_hot"], [-40.0, 125.0])
-        self.assertEqual(records[0], ("typical", -40.0, 3.6, 10.677, 1.7605, 1.078, 1.5078))
-        self.assertEqual(records[-1], ("fast_hot", 125.0, 3.6, 48.914, 829.33, 39.741, 829.05))
+        self.assertEqual(records, [("typical", -40.0, 3.6, -0.0014, 1.5078), ("typical", 125.0, 3.6, 17.551, 152.46),
+                                   ("fast_hot", 125.0, 3.6, 39.741, 829.05)])
         self.assertEqual(missing, ["fast_hot at -40 C"])
-        self.assertIn("power_pd fast_hot temp=-40.0 vdd=3.6", failures)
+        self.assertEqual(list(failures), ["power_pd fast_hot temp=-40.0 vdd=3.6"])
 
-    def test_extrapolation_without_shunts(self):
-        # 10 nA of device leakage and 9 nA of shunt current at 1 Tohm, 0.9 nA at 10 Tohm
-        self.assertAlmostEqual(sweeps.without_shunts(19.0, 10.9), 10.0)
-        self.assertAlmostEqual(sweeps.without_shunts(10.0, 10.0), 10.0)
+    def test_other_benches_are_not_read(self):
+        # another bench's line at a point of the sweep neither fills nor spoils it
+        records, missing, _ = sweeps.pdtemp_records(PDTEMP, ["typical"], [27.0])
+        self.assertEqual((records, missing), ([], ["typical at 27 C"]))
+
+    def test_pdtemp_summary(self):
+        records, missing, failures = sweeps.pdtemp_records(PDTEMP, ["typical", "fast_hot"], [-40.0, 125.0])
+        text = sweeps.pdtemp_summary(["signoff", "sim"], records, missing, failures)
+        self.assertIn("     - 39.74\n     - 829\n", text)
+        self.assertIn("Points with no figure: fast_hot at -40 C.", text)
+        self.assertIn("Run power_pd fast_hot temp=-40.0 vdd=3.6 failed", text)
 
     def test_pdtemp_csv_reads_back(self):
         records, _, _ = sweeps.pdtemp_records(PDTEMP, ["typical"], [-40.0, 125.0])
@@ -116,8 +120,9 @@ class Printed(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "pdtemp.csv"
             sweeps.write_pdtemp_csv(path, records)
+            self.assertEqual(path.read_text().splitlines()[0], ",".join(sweeps.PD_COLUMNS))
             sweep, supply = datasheet_plots.read_pdtemp(path)
-        self.assertEqual(sweep["typical"][1], (125.0, 26.724, 152.72, 17.551, 152.46))
+        self.assertEqual(sweep["typical"], [(-40.0, -0.0014, 1.5078), (125.0, 17.551, 152.46)])
         self.assertEqual(supply, 3.6)
 
     def test_garbled_figure_fails(self):

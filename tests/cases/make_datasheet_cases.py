@@ -179,14 +179,14 @@ def main():
     write("settle_full_scale.txt", ["time", "v(vout)"], rows)
     write("settle_short.txt", ["time", "v(vout)"], rows[:1000])
 
-    # power-down current against temperature, with 1 Tohm and 10 Tohm node shunts
-    header = "corner,temp_c,vdd_v,ipd_na,idvdd_pd_na,ipd_low_shunt_na,idvdd_low_shunt_na\n"
-    (HERE / "pdtemp_known.csv").write_text(header + "typical,125,3.6,26.7,153,17.6,152\ntypical,-40,3.6,10.7,1.76,1.08,1.51\n"
-                                           "fast_hot,27,3.6,11.8,38.1,2.2,37.8\nfast_hot,125,3.6,48.9,829,39.7,829\n")
-    (HERE / "pdtemp_garbled.csv").write_text(header + "typical,125,3.6,26.7,153,17.6,152\ntypical,-40,3.6,nine,1.76,1.08,1.51\n")
-    (HERE / "pdtemp_two_supplies.csv").write_text(header + "typical,27,3.3,9.8,5,1.1,4.7\ntypical,125,3.6,26.7,153,17.6,152\n")
-    (HERE / "pdtemp_old_columns.csv").write_text("corner,temp_c,vdd_v,ipd_na,idvdd_pd_na\ntypical,27,3.6,10.8,4.95\n"
-                                                 "typical,125,3.6,26.7,153\n")
+    # power-down current against temperature, one cold point a little below zero
+    header = "corner,temp_c,vdd_v,ipd_na,idvdd_pd_na\n"
+    (HERE / "pdtemp_known.csv").write_text(header + "typical,125,3.6,17.6,152\ntypical,-40,3.6,-0.0014,1.51\n"
+                                           "fast_hot,27,3.6,2.2,37.8\nfast_hot,125,3.6,39.7,829\n")
+    (HERE / "pdtemp_garbled.csv").write_text(header + "typical,125,3.6,17.6,152\ntypical,-40,3.6,nine,1.51\n")
+    (HERE / "pdtemp_two_supplies.csv").write_text(header + "typical,27,3.3,1.1,4.7\ntypical,125,3.6,17.6,152\n")
+    (HERE / "pdtemp_shunt_columns.csv").write_text("corner,temp_c,vdd_v,ipd_na,idvdd_pd_na,ipd_low_shunt_na,idvdd_low_shunt_na\n"
+                                                   "typical,27,3.6,10.8,4.95,2.2,4.7\ntypical,125,3.6,26.7,153,17.6,152\n")
     print("wrote pdtemp cases")
 
     # mid-code samples: one beyond 6 mV each way, the larger of them upward
