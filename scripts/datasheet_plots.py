@@ -125,7 +125,7 @@ def read_pdtemp(path):
             temp, vdd, *currents = (float(field) for field in fields[1:])
         except ValueError:
             raise PlotError(f"{path}, line {number}: cannot read {','.join(fields)}") from None
-        # With no node shunts a cold leakage can come out a few fA below zero, so only finiteness is required.
+        # With no node shunts a cold point can come out a few pA below zero (power_pd, slow_cold), so only finiteness is required.
         if not all(math.isfinite(value) for value in (temp, vdd, *currents)):
             raise PlotError(f"{path}, line {number}: currents must be finite")
         points = sweep.setdefault(fields[0], [])
