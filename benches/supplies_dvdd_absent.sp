@@ -7,10 +7,13 @@ VAVDD avdd 0 PWL(0 0 10u {vdd})
 VDVDD dvdd 0 0
 
 * references through their source impedance, about 54 ohm, and 5 pF at each pin
-VREFH refh_src 0 1.3
+* They rise in the first 0.5 us, before AVDD reaches any threshold, so that the run starts from all
+* nodes at 0 V: with the references up and AVDD at 0 V the string has no DC path and the operating
+* point at -40 C failed.
+VREFH refh_src 0 PWL(0 0 0.5u 1.3)
 XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
 XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
-VREFL refl_src 0 0.3
+VREFL refl_src 0 PWL(0 0 0.5u 0.3)
 XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
