@@ -61,6 +61,11 @@ Complement selects left floating in the linearity bench
    A sweep ran for over 10 minutes with no gmin message after the select tables moved to the core bench's writer, which names the complement sources row0b_src where the bench's resistors read rowb0_src.
    The bench's resistors now take the writer's names, and the sweep takes 15 s again.
 
+References up with AVDD at 0 V drew milliamperes
+   With VREFH and VREFL up behind their 54 ohm and AVDD and DVDD held at 0 V, VREFH sourced 3.37 mA at typical, 2.79 mA at slow_cold, 4.15 mA at slow_hot and 4.56 mA at fast_hot, and sat at 1.06 to 1.14 V (supplies_refs, with the node shunts of that time). VREFL took 13 to 43 uA of it back through the string.
+   The top cut switch had a PMOS whose n-well was on AVDD. With AVDD at 0 V its junctions at VREFH were forward-biased into the well, and its gate (ENB, also at 0 V) left its channel on, so VREFH also drove the string.
+   Both cut switches are now NMOS alone. The top one (60 um, 10 fingers) passes 1.3 V with EN at AVDD level and measures 41 ohm at typical, 47 ohm at slow_cold and 87 ohm at slow_hot. The bottom one (30 um, 5 fingers) has about twice the overdrive at 0.3 V and stays within 16 ohm of the top one at the four corners and the sf, fs and fast and cold crossings, about 0.06 mV at mid-code. The old pair differed by 100 ohm at slow_hot. Nothing else reaches AVDD from a reference pin: the bias takes VREFH on two gates only, and the row switches' PMOS junctions see the string, which floats once both cut switches are off. VREFH now sources at most 1.4 nA and VREFL 0.25 nA (supplies_refs, fast_hot, no node shunts).
+
 Buffer
 ------
 
@@ -151,9 +156,26 @@ Re-wake after the power-down pulse stopped at typical (open)
    make modes ran the supplies benches at the four corners. supplies_modes at typical stopped with a time step too small at 5.19 us, 94 ns after the 300 ns power-down pulse ended, on vrefh, while slow_cold, slow_hot and fast_hot completed with every row met. The case is listed in doc/modes.rst and in the pending list. CI runs the bench at slow_cold, where the bias restarts slowest.
 
 
-Power-down current read 9 nA high through the node shunts (open)
+Power-down current read 9 nA high through the node shunts
    The power-down sweep (make pdtemp) gave 10.7 nA at typical and -40 C, where the circuit itself leaks almost nothing. With the node shunts raised from 1 Tohm to 10 Tohm the same point gave 1.1 nA, and at fast_hot and 125 C 48.9 nA fell to 39.7 nA. At 3.6 pA a node, the 1 Tohm on each of some 2,600 nodes adds about 9.4 nA at 3.6 V.
-   The pd_current figure is therefore about 9 nA on the safe side. The shunts stay until the bias resistor chain gets a power-down clamp of its own, which would give every node a DC path in the circuit.
+   The shunts are gone (next entry). pd_current is now 35.8 nA at fast_hot and 14.1 nA at typical, both at 3.6 V and 125 C (power).
+
+Operating point without node shunts
+   Without rshunt the settle bench's operating point in power-down failed at slow_cold: dynamic gmin, true gmin and source stepping all failed, and the transient operating point stopped with a singular matrix on the inner node of the bias resistor R1. The same bench at fast and cold completed. The operating point of a copy of the deck converged at slow_cold once only the bias's nodes had 1 Tohm to ground, and a power-down operating point without any shunt took 8 minutes of gmin stepping there.
+   In power-down the cut devices MC1 to MC3 and MN1 to MN3 are all off, so S1, S4 and the chain from S2 through R1 to R4 to S3 had only junction leakage, which at -40 C the solver cannot tell from none. The replica chain (T, TM, TR) behind MP7 and the start-up stack node XM behind MP4 floated the same way.
+   Minimum NMOS clamps gated by ENB now hold S1, S3 (and with it the chain), S4, T (and TM and TR) and XM at VSS in power-down. They are off while active, and every node that they hold sits behind a device that is off in power-down, so they carry leakage alone. Stack nodes between two off devices in the gates, the shifters' output stacks and the BGOOD NAND (G1, G2) and the buffer's tail node are left as they are, because they settle at their own leakage balance and the operating points converge with them.
+   With the clamps and no rshunt, settle at slow_cold gave 0.68 us and at fast and cold 0.42 us, wake at slow_cold 2.79 us, startup at typical 0.053 us and active_current at typical 67.1 uA.
+
+Operating point with the references up and AVDD at 0 V
+   supplies_dvdd_absent at slow_cold, which starts with AVDD at 0 V and the references up, failed its operating point without rshunt and fell back to the transient one (93 s a run against 36 s). With both cut switches NMOS, neither conducts while AVDD is at 0 V, so the string has junction leakage alone, and the operating point of a copy of the deck converged once the string nodes alone had 1 Tohm to ground.
+   An NMOS from VREFL to the bottom of the string, gated by VREFH, gave the string a path but held it at 0.3 V, where the row switches' PMOS junctions draw 0.11 uA from VREFL into AVDD at fast_hot (supplies_refs, a copy of the deck), so the string is left to float. The bench's references now rise in the first 0.5 us, before AVDD reaches any threshold, so the run starts from every node at 0 V. The rise couples through the gates on VREFH into EN, which has no driver until AVDD is up, and the highest EN of the ramp went from 0.17 V to 0.20 V at slow_cold (limit 0.3 V). Over the four corners with 5 samples the worst figures were EN 0.202 V, SWEN 0.012 V, VOUT 0.18 mV (slow_cold) and 67.0 nA (fast_hot).
+
+Power-down operating point took over 20 minutes at -40 C
+   Without rshunt the power_pd operating point (make pdtemp) was still in gmin stepping after 20 minutes at typical and -40 C, with the default solver, and KLU alone failed every stepping method. Shunting the gate stack nodes, the shifters' stacks, the BGOOD NAND or the buffer's tail node alone did not help.
+   The deck now uses KLU with 500 Newton iterations before gmin stepping, as the mid-code bench does, and the eight points of make pdtemp take 2 CPU-minutes. Typical at -40 C gives 0.015 nA.
+
+Node capacitance on the drawn core
+   The 0.5 fF that cshunt puts on every node also lands on the drawn core's nodes, which carry their extracted wiring capacitance. The extraction (signoff extract, pulvid_core) gives a string tap 1.9 fF of wiring (up to 39 fF at the row ends with their links), a column line 21.1 fF and TAP 22.6 fF, so cshunt adds 26 % to a tap's wiring, 2.4 % to a column line and 2.2 % to TAP, besides the switches' junctions and, on TAP, the buffer's input pair. A tap is fed through at most about 35 kohm of string, so the extra 0.5 fF is under 20 ps of time constant, and the charge of a row-boundary step grows by about 2 %. cshunt stays until the sequencer is simulated from its extracted layout, because the kit's standard-cell netlists have no inner-node capacitance and runs stopped at flop events without it.
 
 Model, logic and flow
 ---------------------
