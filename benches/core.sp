@@ -150,6 +150,9 @@ XRCOL15B col15b_src col15b 0 rppd w=0.5u l=2u b=0 m=1
 XDUT vrefh vrefl tap row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 row0b row1b row2b row3b row4b row5b row6b row7b row8b row9b row10b row11b row12b row13b row14b row15b
 + col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col0b col1b col2b col3b col4b col5b col6b col7b col8b col9b col10b col11b col12b col13b col14b col15b en enb avdd 0 pulvid_core
 
+* KLU: with no node shunts the default solver took about 12 times as long over the code sweep
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
