@@ -174,6 +174,10 @@ Power-down operating point took over 20 minutes at -40 C
    Without rshunt the power_pd operating point (make pdtemp) was still in gmin stepping after 20 minutes at typical and -40 C, with the default solver, and KLU alone failed every stepping method. Shunting the gate stack nodes, the shifters' stacks, the BGOOD NAND or the buffer's tail node alone did not help.
    The deck now uses KLU with 500 Newton iterations before gmin stepping, as the mid-code bench does, and the eight points of make pdtemp take 2 CPU-minutes. Typical at -40 C gives 0.015 nA.
 
+Core bench twelve times slower without node shunts
+   With rshunt gone from the core bench, each run of its code sweep took about 16 minutes in a signoff run of the core's configuration, and 253 s against 21 s for 64 codes alone (core, slow_cold). No stepping was reported, but every point took many more Newton iterations with the default solver.
+   The bench now uses KLU, which sweeps the 64 codes in 9 s. Its taps differ from those with the shunts by a gain of 0.15 uV a code, the share of the 1 Tohm shunts along the string, and the core's configuration gave SIGNOFF PASS with a worst DNL of 0.022 LSB (slow_hot sample 4) and its spec runs in 44 s.
+
 Node capacitance on the drawn core
    The 0.5 fF that cshunt puts on every node also lands on the drawn core's nodes, which carry their extracted wiring capacitance. The extraction (signoff extract, pulvid_core) gives a string tap 1.9 fF of wiring (up to 39 fF at the row ends with their links), a column line 21.1 fF and TAP 22.6 fF, so cshunt adds 26 % to a tap's wiring, 2.4 % to a column line and 2.2 % to TAP, besides the switches' junctions and, on TAP, the buffer's input pair. A tap is fed through at most about 35 kohm of string, so the extra 0.5 fF is under 20 ps of time constant, and the charge of a row-boundary step grows by about 2 %. cshunt stays until the sequencer is simulated from its extracted layout, because the kit's standard-cell netlists have no inner-node capacitance and runs stopped at flop events without it.
 
