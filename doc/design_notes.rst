@@ -161,7 +161,7 @@ Power-down current read 9 nA high through the node shunts
    The shunts are gone (next entry). pd_current is now 35.8 nA at fast_hot and 14.1 nA at typical, both at 3.6 V and 125 C (power).
 
 Operating point without node shunts
-   Without rshunt the settle bench's operating point in power-down failed at slow_cold: dynamic gmin, true gmin and source stepping all failed, and the transient operating point stopped with a singular matrix on the inner node of the bias resistor R1. The same bench at fast and cold completed. The operating point of a copy of the deck converged at slow_cold once only the bias's nodes had 1 Tohm to ground, and a power-down operating point without any shunt took 8 minutes of gmin stepping there.
+   Without rshunt the settle bench's operating point in power-down failed at slow_cold: dynamic gmin, true gmin and source stepping all failed, and in a copy of the deck the transient operating point then stopped with a time step too small after repeated singular-matrix warnings on the inner node of the bias resistor R1. The same bench at fast and cold completed. The operating point of a copy of the deck converged at slow_cold once only the bias's nodes had 1 Tohm to ground, and a power-down operating point without any shunt took 8 minutes of gmin stepping there.
    In power-down the cut devices MC1 to MC3 and MN1 to MN3 are all off, so S1, S4 and the chain from S2 through R1 to R4 to S3 had only junction leakage, which at -40 C the solver cannot tell from none. The replica chain (T, TM, TR) behind MP7 and the start-up stack node XM behind MP4 floated the same way.
    Minimum NMOS clamps gated by ENB now hold S1, S3 (and with it the chain), S4, T (and TM and TR) and XM at VSS in power-down. They are off while active, and every node that they hold sits behind a device that is off in power-down, so they carry leakage alone. Stack nodes between two off devices in the gates, the shifters' output stacks and the BGOOD NAND (G1, G2) and the buffer's tail node are left as they are, because they settle at their own leakage balance and the operating points converge with them.
    With the clamps and no rshunt, settle at slow_cold gave 0.68 us and at fast and cold 0.42 us, wake at slow_cold 2.79 us, startup at typical 0.053 us and active_current at typical 67.1 uA.
