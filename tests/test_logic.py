@@ -69,14 +69,14 @@ class Benches(unittest.TestCase):
         self.assertEqual(figures(done), {"failures": 0, "unknown_outputs": 0})
 
     def test_count_of_seven_is_caught(self):
-        # SWEN comes one edge early in each of the bench's eleven wake-ups
+        # SWEN comes one edge early in each of the bench's thirteen wake-ups
         with tempfile.TemporaryDirectory() as folder:
             root = copy_project(folder)
             with open(root / "tests" / "faults" / "sequencer_count_seven.patch") as patch:
                 subprocess.run(["patch", "-p1"], cwd=root, stdin=patch, capture_output=True, check=True)
             done = run_logic(root)
         self.assertEqual(done.returncode, 0, done.stderr)
-        self.assertEqual(figures(done), {"failures": 11, "unknown_outputs": 0})
+        self.assertEqual(figures(done), {"failures": 13, "unknown_outputs": 0})
 
     def test_missing_reset_is_caught(self):
         # READY of both pulvid_seq instances and of the three models stays unknown
