@@ -214,8 +214,8 @@ def worst_code_error(time, value, samples, low, high):
 
 # bench post-processing
 
-def post_linearity(folder):
-    table = read_table(folder / "linearity.txt", ["v-sweep", "code", "vtap", "vout"])
+def post_linearity(folder, name):
+    table = read_table(folder / name, ["v-sweep", "code", "vtap", "vout"])
     codes, tap, out = plateau_codes(table["v-sweep"], table["code"], table["vtap"], table["vout"])
     dnl, inl = linearity(codes, tap, out)
     print(f"dnl_lsb = {dnl:.6g}")
@@ -346,6 +346,7 @@ def main():
     parser.add_argument("--schedule", help="instant:code pairs, comma separated")
     parser.add_argument("--code", type=int, help="code held during the wake-up")
     parser.add_argument("--exclude", help="start:stop, s, a window left out of the READY check and reported apart")
+    parser.add_argument("--table", default="linearity.txt", help="the linearity sweep's table in the run folder")
     parser.add_argument("--low", type=float, default=0.3, help="VREFL, V")
     parser.add_argument("--high", type=float, default=1.3, help="VREFH, V")
     arguments = parser.parse_args()
@@ -356,7 +357,7 @@ def main():
         if absent := [name for name in needed[arguments.bench] if getattr(arguments, name) is None]:
             raise MeasureError("missing --" + ", --".join(absent))
         if arguments.bench == "linearity":
-            post_linearity(folder)
+            post_linearity(folder, arguments.table)
         elif arguments.bench == "settle":
             post_settle(folder, arguments.rise, arguments.fall, arguments.stop, arguments.low, arguments.high)
         elif arguments.bench == "wake":

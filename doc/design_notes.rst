@@ -54,8 +54,9 @@ Linearity sweep through the decoder needed gmin stepping
    The bench now drives the row and column selects at AVDD level, the new line rising before the old one falls, so TAP moves by one LSB without a jump. A sample takes 15 s, and the decode bench checks the decoder's 256 patterns on its own.
 
 Linearity through the decoder fell back to gmin stepping
-   Driving the converter's D and DB at AVDD level in code order, with both lines of each changing bit low between codes, the DC sweep fell back to gmin stepping at every row boundary and took 7.1 minutes at typical (linearity). A change of D4 with both its lines low turns every column line on through the fold, so with two rows selected 32 taps are shorted to TAP and to one another. Swapping D and DB in one step fell back to gmin stepping at almost every code, because Newton's first iterates leave TAP with no path.
-   The sweep now visits the codes in an order that flips one bit a step and D4 only once, with both lines of that bit low in between, and the deck records the code that each point reads. The run takes 4.8 minutes at typical, of which about 7 s is the first operating point. Each code step still takes 70 to 100 Newton iterations in the decoder alone, because its stack nodes converge slowly, so the bench costs several times the old select-driven sweep.
+   Driving the converter's D and DB at AVDD level in code order, with both lines of each changing bit low between codes, the DC sweep fell back to gmin stepping at every row boundary and took 7.1 minutes at typical (linearity_path). A change of D4 with both its lines low turns every column line on through the fold, so with two rows selected 32 taps are shorted to TAP and to one another. Swapping D and DB in one step fell back to gmin stepping at almost every code, even with 1,000 Newton iterations allowed, because the first iterates drive the switch gates far outside the rails.
+   The sweep now visits the codes in an order that flips one bit a step and D4 only once, with both lines of that bit low in between, and the deck records the code that each point reads. It takes 4.8 minutes at typical, but at slow_cold it fell back to gmin stepping 28 times in its first 10 minutes and was stopped. Each code step takes 70 to 100 Newton iterations in the decoder alone, because its stack nodes converge slowly, against about 5 for a step of the selects.
+   The locked linearity rows therefore keep the sweep of the selects at AVDD level through the switches, the core and the buffer, with its samples at every corner, and linearity_path sweeps the whole path from the code inputs at typical with nominal devices (rows dnl_path and inl_path). The decode row checks the decoder's 256 patterns alone at every corner.
 
 Taps 0.2 mV off at the default tolerance
    With reltol 1e-4 some taps of the DC sweep settled 0.2 mV away from their neighbours' line, 0.05 LSB of DNL with no mismatch at all (linearity, typical, code 15, then code 13 on a rerun).
