@@ -20,9 +20,18 @@ XPDINV pdn PD DVDD VSS sg13g2_inv_1
 XLSPD pdn en_h enb_h DVDD AVDD VSS pulvid_lshift_fs
 XLSSW SWEN swen_h swenb_h DVDD AVDD VSS pulvid_lshift_fs
 
-* converter
+* hold after a code change
+* The shifters hold D and DB both high for 1 to 2 ns while a bit changes, which fires the one-shot. The
+* output switch opens for about 250 ns while the pull-down stays off, so the load holds VOUT while the
+* column lines recharge and VFB settles behind the switch.
+XCHG dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dhb0 dhb1 dhb2 dhb3 dhb4 dhb5 dhb6 dhb7 changeb AVDD VSS pulvid_change
+XHOLD changeb holdb AVDD VSS pulvid_oneshot
+XTGN swen_h holdb tgb_h AVDD VSS pulvid_nand2
+XTGI tgb_h tg_h AVDD VSS pulvid_inv
+
+* converter, the pull-down on the switch control alone
 XDAC AVDD VSS VREFH VREFL dh7 dh6 dh5 dh4 dh3 dh2 dh1 dh0 dhb7 dhb6 dhb5 dhb4 dhb3 dhb2 dhb1 dhb0
-+ en_h enb_h swen_h swenb_h swenb_h VOUT bgood pulvid_dac
++ en_h enb_h tg_h tgb_h swenb_h VOUT bgood pulvid_dac
 
 * bias good to the sequencer
 XDSH bgood BGOOD_N DVDD VSS pulvid_dshift
@@ -42,5 +51,9 @@ XCENB enb_h VSS cparasitic c=20f
 XCSW swen_h VSS cparasitic c=10f
 XCSWB swenb_h VSS cparasitic c=10f
 XCBG bgood VSS cparasitic c=10f
+XCCHG changeb VSS cparasitic c=10f
+XCHOLD holdb VSS cparasitic c=10f
+XCTG tg_h VSS cparasitic c=10f
+XCTGB tgb_h VSS cparasitic c=10f
 
 .ends pulvid_analog
