@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""pulvid code-step glitch"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from measure import CODES, MeasureError, read_waveform, value_at, window
+
+ROW = 16
+# VOUT is read this long after the switch opens and before it starts to close, clear of the gate edges
+SETTLED = 5e-9
+MARGIN = 2e-9
+
+
+def parse_schedule(text):
+    """instant:code pairs from 0 s on, instants rising, codes in range."""
+    try:
+        schedule = [(float(instant), int(code)) for instant, code in (pair.split(":") for pair in text.split(","))]
+    except ValueError:
+        raise MeasureError(f"schedule {text!r} is not instant:code pairs") from None
+    if schedule[0][0] != 0:
+        raise MeasureError("the schedule must start at 0 s")
+    if any(later <= earlier for (earlier, _), (later, _) in zip(schedule, schedule[1:])):
+        raise MeasureError("the schedule's instants must rise")
+    if any(not 0 <= code < CODES for _, code in schedule):
+        raise MeasureError(f"a code of the schedule lies outside 0 to {CODES - 1}")
+    return schedule
+
+
+def boundary_steps(schedule, end):
+    """(start, stop, before, after) of each single-code step across a row boundary, to the next step or the end."""
+    steps = []
+    for index in range(1, len(schedule)):
+        before = schedule[index - 1][1]
+        start, after = schedule[index]
+        stop = schedule[index + 1][0] if index + 1 < len(schedule) else end
+        if abs(after - before) == 1 and max(before, after) % ROW == 0:
+            steps.append((start, stop, before, after))
+    wanted = {(boundary - 1, boundary) for boundary in range(ROW, CODES, ROW)}
+    wanted |= {(after, before) for before, after in wanted}
+    missing = sorted(wanted - {(before, after) for _, _, before, after in steps})
+    if missing:
+        raise MeasureError("no step " + ", ".join(f"{before} to {after}" for before, after in missing))
+    return steps
+
+
+def positive_area(t0, s0, t1, s1):
+    """Area of the positive part of a straight segment."""
+    if s0 >= 0 and s1 >= 0:
+        return (t1 - t0) * (s0 + s1) / 2
+    if s0 <= 0 and s1 <= 0:
+        return 0.0
+    high, low = max(s0, s1), min(s0, s1)
+    return (t1 - t0) * high * high / (2 * (high - low))
+
+
+# The glitch impulse is the area between VOUT and its level at the step, taken only where VOUT lies on the
+# wrong side of that level, from the step to the next one.
+def wrong_way(time, value, start, stop, direction):
+    """Largest excursion against the step's direction from the level at start, V, and its area, V s."""
+    base = value_at(time, value, start)
+    points = [(start, 0.0)] + [(moment, -direction * (level - base)) for moment, level in window(time, value, start, stop)
+                               if moment > start]
+    peak = max(0.0, max(against for _, against in points))
+    area = sum(positive_area(t0, s0, t1, s1) for (t0, s0), (t1, s1) in zip(points, points[1:]))
+    return peak, area
+
+
+def crossing(points, level, falling):
+    """First instant at which the samples cross level in the given sense, interpolated."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 > level >= v1) if falling else (v0 < level <= v1):
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    return None
+
+
+def hold_window(time, gate, gate_bar, start, stop, high):
+    """Instants at which the switch has opened after start and starts to close again, and the last sample
+    at least MARGIN before that. The switch is open once its NMOS gate is below a tenth of the high level,
+    and starts to close as soon as that gate rises above it or the PMOS gate falls below nine tenths."""
+    points = window(time, gate, start, stop)
+    opened = crossing(points, 0.1 * high, True)
+    if opened is None:
+        raise MeasureError(f"the switch does not open after the step at {start * 1e6:.4g} us")
+    later = [point for point in points if point[0] >= opened]
+    later_bar = [point for point in window(time, gate_bar, start, stop) if point[0] >= opened]
+    edges = [edge for edge in (crossing(later, 0.1 * high, False), crossing(later_bar, 0.9 * high, True))
+             if edge is not None]
+    if not edges:
+        raise MeasureError(f"the switch does not close again after the step at {start * 1e6:.4g} us")
+    closed = min(edges)
+    return opened, closed, max([opened] + [moment for moment, _ in later if moment <= closed - MARGIN])
+
+
+def step_figures(time, vout, gate, gate_bar, step, high, lsb):
+    """Glitch, impulse, hold, injection, droop and step size of one step."""
+    start, stop, before, after = step
+    direction = 1 if after > before else -1
+    peak, area = wrong_way(time, vout, start, stop, direction)
+    opened, closed, last = hold_window(time, gate, gate_bar, start, stop, high)
+    base = value_at(time, vout, start)
+    # The droop ends on a sample rather than at the edge, since the solver may step over the closing edges.
+    held_from = min(opened + SETTLED, last)
+    held = value_at(time, vout, held_from)
+    return {
+        "glitch_lsb": peak / lsb,
+        "impulse_nvs": area * 1e9,
+        "hold_ns": (closed - start) * 1e9,
+        "injection_lsb": (held - base) / lsb,
+        "droop_lsb": (value_at(time, vout, last) - held) / lsb,
+        "step_lsb": direction * (value_at(time, vout, stop) - base) / lsb,
+    }
+
+
+def worst(figures, name, key=abs):
+    return max((entry[name] for entry in figures), key=key)
+
+
+def post_glitch(folder, schedule, low, high):
+    table = read_waveform(folder / "glitch.txt", ["vout", "xdut.tg_h", "xdut.tgb_h"])
+    time, vout, gate, gate_bar = table["time"], table["vout"], table["xdut.tg_h"], table["xdut.tgb_h"]
+    lsb = (high - low) / CODES
+    steps = boundary_steps(parse_schedule(schedule), time[-1])
+    figures = []
+    for step in steps:
+        entry = step_figures(time, vout, gate, gate_bar, step, max(gate), lsb)
+        # A step that never completes would show no glitch at all.
+        if abs(entry["step_lsb"] - 1) > 0.5:
+            raise MeasureError(f"VOUT moved {entry['step_lsb']:.3g} LSB on {step[2]} to {step[3]}, not one code")
+        print(f"step {step[2]} to {step[3]} at {step[0] * 1e6:.4g} us: against {entry['glitch_lsb']:.4f} LSB, "
+              f"impulse {entry['impulse_nvs']:.4f} nV s, hold {entry['hold_ns']:.1f} ns, "
+              f"injection {entry['injection_lsb']:.4f} LSB, droop {entry['droop_lsb']:.4f} LSB")
+        figures.append({**entry, "rising": step[3] > step[2]})
+    rising = [entry for entry in figures if entry["rising"]]
+    falling = [entry for entry in figures if not entry["rising"]]
+    print(f"glitch_lsb = {worst(figures, 'glitch_lsb'):.6g}")
+    print(f"glitch_rise_lsb = {worst(rising, 'glitch_lsb'):.6g}")
+    print(f"glitch_fall_lsb = {worst(falling, 'glitch_lsb'):.6g}")
+    print(f"impulse_nvs = {worst(figures, 'impulse_nvs'):.6g}")
+    print(f"hold_min_ns = {min(entry['hold_ns'] for entry in figures):.6g}")
+    print(f"hold_max_ns = {max(entry['hold_ns'] for entry in figures):.6g}")
+    print(f"injection_lsb = {abs(worst(figures, 'injection_lsb')):.6g}")
+    print(f"droop_lsb = {abs(worst(figures, 'droop_lsb')):.6g}")
+    print(f"step_error_lsb = {abs(worst(figures, 'step_lsb', key=lambda size: abs(size - 1)) - 1):.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--schedule", required=True, help="instant:code pairs of the bench, comma separated")
+    parser.add_argument("--low", type=float, default=0.3, help="VREFL, V")
+    parser.add_argument("--high", type=float, default=1.3, help="VREFH, V")
+    arguments = parser.parse_args()
+    try:
+        post_glitch(Path(arguments.folder), arguments.schedule, arguments.low, arguments.high)
+    except MeasureError as error:
+        print(f"error: glitch: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
