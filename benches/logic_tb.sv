@@ -13,6 +13,7 @@ module pulvid_logic_tb;
     localparam real SLEW_V_PER_US = 4.0;
     localparam real TAU_NS = 60.0;
     localparam real STEP_NS = 5.0;
+    localparam real HOLD_NS = 250.0;
     localparam real BGOOD_DELAY_US = 1.5;
     localparam real AVDD_MIN_V = 2.9;
     localparam real DVDD_MIN_V = 0.6;
@@ -24,12 +25,13 @@ module pulvid_logic_tb;
     localparam real BGOOD_DELAY_NS = BGOOD_DELAY_US * 1000.0;
     localparam real WAKE_NS = BGOOD_DELAY_NS + (SYNC_CYCLES + COUNT_CYCLES + READY_CYCLES + 2) * CLOCK_NS;
 
-    // Settling allowance for a code change made while READY is high: a full-scale slew down to the knee,
-    // where the slew rate equals error / TAU_NS, then exponential settling to 0.5 LSB, plus three model
-    // steps for the wait to the first step and the rounding of both phases to whole steps.
+    // Settling allowance for a code change made while READY is high: the hold, a full-scale slew down to
+    // the knee, where the slew rate equals error / TAU_NS, then exponential settling to 0.5 LSB, plus three
+    // model steps for the wait to the first step and the rounding of both phases to whole steps.
     localparam real SLEW_V_PER_NS = SLEW_V_PER_US / 1000.0;
     localparam real KNEE_V = SLEW_V_PER_NS * TAU_NS;
-    localparam real FULL_SCALE_NS = (255.0 * LSB_V - KNEE_V) / SLEW_V_PER_NS + TAU_NS * $ln(KNEE_V / (0.5 * LSB_V));
+    localparam real FULL_SCALE_NS = HOLD_NS + (255.0 * LSB_V - KNEE_V) / SLEW_V_PER_NS
+                                    + TAU_NS * $ln(KNEE_V / (0.5 * LSB_V));
     localparam real SETTLE_NS = FULL_SCALE_NS + 3.0 * STEP_NS;
 
     real        avdd;
@@ -55,7 +57,8 @@ module pulvid_logic_tb;
         .BGOOD_DELAY_US    (BGOOD_DELAY_US),
         .AVDD_MIN_V        (AVDD_MIN_V),
         .DVDD_MIN_V        (DVDD_MIN_V),
-        .STEP_NS           (STEP_NS)
+        .STEP_NS           (STEP_NS),
+        .HOLD_NS           (HOLD_NS)
     ) dut (
         .AVDD (avdd),
         .DVDD (dvdd),
@@ -232,19 +235,28 @@ module pulvid_logic_tb;
         realtime    changed;
         real        settle_ns;
         real        error;
+        real        held;
+        real        moved;
 
         previous = code;
+        held = vout;
         code = next;
         changed = $realtime;
+        moved = 0.0;
         error = error_lsb();
         while (!(error >= -0.5 && error <= 0.5) && $realtime - changed < 2.0 * SETTLE_NS) begin
             #1.0;
+            if ($realtime - changed < HOLD_NS - STEP_NS && (vout - held > moved || held - vout > moved))
+                moved = vout > held ? vout - held : held - vout;
             error = error_lsb();
         end
         settle_ns = $realtime - changed;
+        check(moved == 0.0,
+              $sformatf("code %0d to %0d with READY high: VOUT moved %.3f mV during the hold", previous, next,
+                        moved * 1000.0));
         if (full_scale)
             check(settle_ns >= FULL_SCALE_NS - 3.0 * STEP_NS && settle_ns <= SETTLE_NS,
-                  $sformatf("code %0d to %0d with READY high: within 0.5 LSB after %.0f ns, %.0f ns from slew and tau",
+                  $sformatf("code %0d to %0d with READY high: within 0.5 LSB after %.0f ns, %.0f ns from the hold, slew and tau",
                             previous, next, settle_ns, FULL_SCALE_NS));
         else
             check(settle_ns <= SETTLE_NS,

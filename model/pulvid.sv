@@ -14,7 +14,8 @@ module pulvid #(
     parameter real   BGOOD_DELAY_US     = 0.13,
     parameter real   AVDD_MIN_V         = 2.9,
     parameter real   DVDD_MIN_V         = 0.6,
-    parameter real   STEP_NS            = 5.0
+    parameter real   STEP_NS            = 5.0,
+    parameter real   HOLD_NS            = 257.0
 ) (
     input  real        AVDD,
     input  real        DVDD,
@@ -37,6 +38,7 @@ module pulvid #(
     logic bgood;
     logic swen;
     logic connected;
+    realtime held_until;
 
     // tap deviations
     initial begin
@@ -86,6 +88,13 @@ module pulvid #(
 
     assign connected = swen && !power_down;
 
+    // restart the hold at every code change while active
+    // The output switch opens for HOLD_NS with the pull-down off, so VOUT keeps its level.
+    initial held_until = 0.0;
+    always @(D)
+        if (power_down === 1'b0)
+            held_until = $realtime + HOLD_NS;
+
     function automatic real tap_v(input logic [7:0] code);
         real lsb;
         lsb = (VREFH - VREFL) / CODES;
@@ -124,10 +133,12 @@ module pulvid #(
             VOUT = $sqrt(-1.0);
     end
 
-    // follow the target while connected
-    // A NaN left by an unknown code or switch state restarts from VSS.
+    // follow the target while connected and not held
+    // The step waits with #0 for a code change made in the same instant, so that its hold counts. A NaN left
+    // by an unknown code or switch state restarts from VSS.
     always #(STEP_NS) begin
-        if (connected === 1'b1) begin
+        #0;
+        if (connected === 1'b1 && $realtime >= held_until) begin
             if (VOUT != VOUT)
                 VOUT = VSS;
             VOUT = next_v(VOUT, target_v(D));
