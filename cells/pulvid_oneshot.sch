@@ -107,3 +107,11 @@ C {sg13g2_pr/cap_cpara.sym} 0 1420 0 0 {name=C2 model=cparasitic C=5f spiceprefi
 T {HOLDB wire, estimate} 40 1370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1390 0 0 {name=l59 lab=HOLDB}
 C {devices/lab_pin.sym} 0 1450 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 1420 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+T {TRIP wire, estimate} 440 1370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 1390 0 0 {name=l61 lab=TRIP}
+C {devices/lab_pin.sym} 400 1450 0 0 {name=l62 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 1420 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+T {HOLD wire, estimate} 840 1370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 1390 0 0 {name=l63 lab=HOLD}
+C {devices/lab_pin.sym} 800 1450 0 0 {name=l64 lab=VSS}
