@@ -262,7 +262,9 @@ module pulvid_logic_tb;
             check(settle_ns <= SETTLE_NS,
                   $sformatf("code %0d to %0d with READY high: within 0.5 LSB after %.0f ns, allowance %.0f ns",
                             previous, next, settle_ns, SETTLE_NS));
-        #(1000.0 - settle_ns);
+        // A step that never settles runs past 1 us with the hold in its allowance, and a negative delay must not follow.
+        if (settle_ns < 1000.0)
+            #(1000.0 - settle_ns);
     endtask
 
     realtime start;

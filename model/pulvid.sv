@@ -15,7 +15,7 @@ module pulvid #(
     parameter real   AVDD_MIN_V         = 2.9,
     parameter real   DVDD_MIN_V         = 0.6,
     parameter real   STEP_NS            = 5.0,
-    parameter real   HOLD_NS            = 257.0
+    parameter real   HOLD_NS            = 258.0
 ) (
     input  real        AVDD,
     input  real        DVDD,
