@@ -123,6 +123,30 @@ Idle currents misread in the level-shifter bench
    The first averaging window overlapped the next input edge, and the 400 um hold chain takes several hundred ns to settle.
    Input edges are now 5 us apart and currents are averaged over the last microsecond before each edge.
 
+Deglitched steps
+----------------
+
+VOUT moved against steps across a row boundary
+   A first cut of the glitch bench on the converter without the hold gave 1.51 LSB against the step on 128 to 127 and 0.56 LSB on 127 to 128 (typical), while VFB moved 1.4 to 1.8 LSB the wrong way on 15 to 16 and back. The 16 column lines recharge to the new row's taps and disturb the string near the selected tap.
+   The code shifters hold D and DB both high for 1 to 2 ns while a bit changes, which now resets a one-shot. The output switch opens 2.6 to 4.9 ns after the code edge at the pin, before the new selects close, and stays open for 239 to 260 ns at typical with the pull-down off. The worst step against its direction is 0.043 to 0.063 LSB over the four corners (glitch), most of it the charge that the switch puts onto VOUT as it opens, which is positive and so counts only on falling steps.
+
+Time step too small at the end of a hold
+   The glitch bench stopped at typical, 240 ns into the hold after the jump from 175 to 191 (29.44 us), as the one-shot tripped. In the first cut the trip inverter drove HOLDB itself, so its slow edge switched the bias off, and the mirror stopped emptying the capacitor just as the latch began to. On its own at slow_cold, HOLDB crept from 0.1 to 0.7 V over 10 ns before it snapped.
+   Two inverters now square the trip before HOLDB, and the bias turns off from HOLDB, after the latch has emptied the capacitor. The trip completes within 1 ns.
+   The function bench at typical then stopped at 8.70 us, 260 ns after the step from 15 to 16, with the trip inverter's output at 0.34 V and rising. The same deck ran through without KLU (16 CPU-minutes against 7), and with KLU once the trip node carried 5 fF. The one-shot's TRIP and HOLD nodes now carry wire estimates of 5 fF, with which the function and glitch benches ran to their ends at typical. The glitch runs at slow_cold, slow_hot and fast_hot were made before these estimates.
+
+Droop read from the switch's closing edges
+   The first glitch runs gave a droop of 0.0068 LSB at typical and 0.036 LSB at slow_cold on some steps and almost none on others, although VOUT stayed within 1 uV through every hold. The PMOS gate of the switch starts to fall and couples onto VOUT before the NMOS gate rises, and the solver sometimes took both closing edges in one step, so an interpolated reading at the edge caught part of the closing.
+   The droop now ends on the last sample at least 2 ns before either gate starts to move. It reads 7e-6 LSB at typical and 0.00018 LSB at slow_hot.
+
+Hold times in two groups 20 ns apart
+   The glitch bench gives holds of 239 and 260 ns at typical and 194 and 216 ns at fast_hot. The capacitor ramps linearly, so the solver takes its largest step of 20 ns there, and the trip starts at the first time point past its threshold.
+   The bench reports the range. The oneshot bench times one bit's shifter, the detector and the one-shot with steps of at most 1 ns, and holds the switch open for 258 ns at typical, 310 ns at slow_cold, 326 ns at slow_hot and 214 ns at fast_hot from the code edge at the pin, opening it 2.6 to 4.9 ns after that edge.
+
+Glitch bench over its time budget (open)
+   The glitch bench takes 17 to 21 CPU-minutes a corner (typical, slow_cold, slow_hot, fast_hot), against the 2.5 planned. Each code change costs about 200 time points within 20 ns of its edge, where the shifters' latches, the detector and the decoder switch in steps of 10 to 20 ps, and a time point costs about 70 ms. The 30 measured steps need 14 jumps between boundaries, so the 44 code changes and the wake-up make about 14,000 points whatever the spacing.
+   In a shortened run, trtol=20 saved a third of the points and reltol=3e-4 stopped at the release from power-down, so the bench keeps the project's options.
+
 Benches
 -------
 
@@ -177,3 +201,11 @@ Sequencer floorplan too small for the power grid
 Asynchronous input bound counted the clock's latency
    The 20 ns bound on PD and BGOOD_N, which reach only the flops' asynchronous reset, came out 0.2 ns short of what it should be, because set_max_delay also counted the capture clock's tree latency.
    The bound has -ignore_clock_latency.
+
+VOUT moved during the hold in the model
+   With the hold added to the model, the logic bench failed six times, each time VOUT taking one 20 mV model step into the hold. When a code change fell on the instant of a model step, the step could run before the change had set the hold.
+   The step now waits with #0, and the logic bench allows the hold in its settling time and checks that VOUT stays put through it.
+
+Logic bench ran out of time without the sequencer's reset
+   The unit test that removes the sequencer's reset then stopped at the logic bench's 300 us limit. A code step that never settles waits twice the settling allowance, which the hold raised from 986 to 1,486 ns, past the 1 us step period, so the delay to the next step came out negative.
+   That delay is now skipped once the wait has passed 1 us.
