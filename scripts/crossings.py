@@ -45,10 +45,10 @@ def parse(bench, corner, output):
     return figures, rows, failure
 
 
-def run(config, bench, corner, at=None):
-    print(f"crossings: {bench} at {corner}" + (f", {at}" if at else ""), flush=True)
+def run(config, bench, corner, at=None, samples=0):
+    print(f"crossings: {bench} at {corner}" + (f", {at}" if at else "") + (f", {samples} samples" if samples else ""), flush=True)
     out = Path("build/signoff/crossings") / f"{bench}.{corner}"
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", "1", "--out", str(out)]
     if at:
         command += ["--at", at]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -75,7 +75,10 @@ def main():
     parser.add_argument("--intro", default="", help="paragraph above the table")
     parser.add_argument("--runs", nargs="+", required=True, help="BENCH:CORNER,CORNER,...[@NAME=VALUE,VALUE,...]")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples of each run, 0 for nominal devices")
     arguments = parser.parse_args()
+    if arguments.samples == 1 or arguments.samples < 0:
+        sys.exit("crossings: --samples takes 0, or 2 or more")
     jobs = []
     for item in arguments.runs:
         bench, _, rest = item.partition(":")
@@ -85,7 +88,7 @@ def main():
         jobs += [(bench, corner, at or None) for corner in corners.split(",")]
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         try:
-            records = list(pool.map(lambda job: run(arguments.config, *job), jobs))
+            records = list(pool.map(lambda job: run(arguments.config, *job, samples=arguments.samples), jobs))
         except RecordError as error:
             sys.exit(f"crossings: {error}")
     failed = [f"{bench} at {corner}" for bench, corner, _, _, failure in records if failure]

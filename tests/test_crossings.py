@@ -57,6 +57,14 @@ class Parse(unittest.TestCase):
         self.assertEqual(figures, {"clk_phase=0: wake_us": "3.1"})
         self.assertTrue(failure.startswith("clk_phase=1.25e-07: ngspice"))
 
+    def test_mismatch_ranges_are_kept(self):
+        output = ("lshift_failsafe_slow fast_hot mismatch: out_max_v=0.051..0.13(sigma 0.032), outb_min_v=3.6\n"
+                  "row failsafe_slow_out, met on the schematic: 0.13 V (at most 0.3) at fast_hot sample 5\n")
+        figures, rows, failure = crossings.parse("lshift_failsafe_slow", "fast_hot", output)
+        self.assertEqual(figures, {"out_max_v": "0.051..0.13(sigma 0.032)", "outb_min_v": "3.6"})
+        self.assertEqual(rows[0][:2], ("failsafe_slow_out", "met on the schematic"))
+        self.assertIsNone(failure)
+
 
 class Table(unittest.TestCase):
     def test_failure_and_figures_both_shown(self):
