@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes flow plots midcode300 pdtemp noise clean
+.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes failsafe flow plots midcode300 pdtemp noise clean
 all: xschem core seq layout
 
 # netlist each leaf schematic
@@ -99,6 +99,14 @@ modes: all
 	  --intro "The supplies benches at the four corners and the wake-up at four clock phases against the release of PD at slow_cold, run by make modes, nominal devices, schematic blocks with the extracted core. CI runs each supplies bench at its worst corner only." \
 	  --runs supplies_modes:$(CORNERS) supplies_ramp:$(CORNERS) supplies_dvdd_absent:$(CORNERS) \
 	  wake:slow_cold@clk_phase=0,62.5n,125n,187.5n
+
+# the fail-safe shifters on a 1 ms AVDD ramp and on a loss of DVDD, with mismatch, outside CI
+FAILSAFE_CORNERS := typical,slow_cold,slow_hot,fast_hot,sf_hot,fs_hot
+failsafe: all
+	$(PYTHON) scripts/crossings.py signoff/crossings/crossings.toml doc/failsafe.rst --jobs 1 --samples 5 \
+	  --title "Fail-safe shifters on a slow ramp and a loss of DVDD" \
+	  --intro "The PD and SWEN shifter (pulvid_lshift_fs) alone, with pulvid_inv loads and IN held low through 1.2 kohm, run by make failsafe with five mismatch samples at each corner. lshift_failsafe_dc sweeps AVDD from 0 V to the corner's supply at DC with DVDD at 0 V, and then runs 2 ms from the operating point there. lshift_failsafe_slow ramps AVDD to the corner's supply in 1 ms with DVDD at 0 V. lshift_failsafe_loss starts active (DVDD and IN high) and takes DVDD and IN to 0 V in 1 us at 10 us, and safe_us is the time from the start of that fall to OUT falling through half of AVDD." \
+	  --runs lshift_failsafe_dc:$(FAILSAFE_CORNERS) lshift_failsafe_slow:$(FAILSAFE_CORNERS) lshift_failsafe_loss:$(FAILSAFE_CORNERS)
 
 # the sequencer through the OpenROAD flow, with its slacks and routing violations, outside CI
 flow:

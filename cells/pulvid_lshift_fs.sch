@@ -113,6 +113,30 @@ C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=C6 model=cap_cmim w=4u l=4u m=1 sp
 C {devices/lab_pin.sym} 1200 930 0 0 {name=l67 lab=OUT}
 C {devices/lab_pin.sym} 1200 990 0 0 {name=l68 lab=VSS}
 T {keeps OUT under 0.1 V before M8 turns on} 1260 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M15 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l69 lab=AVDD}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l71 lab=PU1}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l72 lab=AVDD}
+T {keeps LATCHN high without DVDD, 1 of 4 in series} 60 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=M16 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l73 lab=PU1}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l75 lab=PU2}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l76 lab=AVDD}
+T {pull-up, 2 of 4, 400 um total for low current} 460 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=M17 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l77 lab=PU2}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l79 lab=PU3}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l80 lab=AVDD}
+T {pull-up, 3 of 4} 860 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=M18 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l81 lab=PU3}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l83 lab=LATCHN}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l84 lab=AVDD}
+T {pull-up, 4 of 4} 1260 1180 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -120 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -300 -80 0 0 {name=p2 lab=OUT}
 C {devices/opin.sym} -300 -40 0 0 {name=p3 lab=OUTB}

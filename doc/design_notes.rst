@@ -111,6 +111,11 @@ Fail-safe output bump during the ramp
    OUT rose to 0.27 V (typical) and 0.37 V (sf, cold) near AVDD = 0.45 V, with the latch resolved the right way.
    Junction and overlap coupling lift OUT before its NMOS conducts. A 4 um by 4 um cap_cmim from OUT to VSS holds it at 16 to 39 mV.
 
+Fail-safe shifter kept its active state without DVDD
+   A DC sweep of AVDD with DVDD at 0 V ended with OUT near 0 V and OUTB near 0 V as well (lshift_failsafe_dc, slow_hot, sf_hot and fs_hot), and the operating point at the full supply landed there at every corner. At fast_hot that point is LATCHN at 2.76 V, LATCHP at 3.37 V and 6.3 uA from AVDD. It is the saddle between two stable states and not a third one: a transient of 2 ms from it ended in the safe state at slow_cold, slow_hot and fs_hot, but in the active state (OUT at 3.6 V, 250 nA in the hold chain) at fast_hot, still at the saddle at sf_hot, and at OUT 0.15 V with OUTB low and 29 uA at typical.
+   The latch is bistable whenever IN and INB are both low. Its hold chain pulls LATCHP down only against a cross-coupled PMOS that is off, so nothing but junction leakage acts on LATCHN, and at the hot corners the leakage of the 2 um input NMOS pulls it down. With DVDD taken away while the shifter was active, OUT stayed at AVDD at every corner (lshift_failsafe_loss, nominal devices, where OUT never fell in the 90 us after the loss), so a lost DVDD left the macro active with the switch closed. The 10 us and 1 ms ramps held the safe state only because the capacitors set the latch at power-up.
+   A chain of four 0.3 um by 100 um PMOS with their gates at VSS now pulls LATCHN up, the mirror of the hold chain on LATCHP, so the safe state is the only one without DVDD. The DC sweep, the operating point and 2 ms after it end in the safe state, a loss of DVDD returns OUT to VSS 1.8 to 2.7 us after DVDD starts to fall, and the 1 ms ramp holds OUT below 0.14 V (make failsafe, five samples at the four corners and at sf_hot and fs_hot). While IN is high the chain draws 40 to 120 nA through the input NMOS (lshift, idle_high_na at the crossings), and the delay grew by at most 1.3 ns, to 25.1 ns at slow_hot. Its gate area takes some microseconds to recharge after IN falls, so lshift reads up to 10 nA with IN low at the hot corners, 4 us after the edge, where it read under 1 nA. The settled current with IN low is unchanged.
+
 Sequencer bench stopped at slow_cold
    ngspice reported a time step too small on CLK at the BGOOD_N reset edge.
    The clock and control nets had no capacitance behind their source resistors. Wire loads of 20, 10 and 10 fF on CLK, PD and BGOOD_N cured it.
