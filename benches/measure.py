@@ -175,6 +175,18 @@ def worst_while_high(time, value, flag, threshold, target):
     return max(abs(value[index] - target) for index in high), duration
 
 
+def falling_trip(supply, good, error):
+    """Supply of the last point of a falling sweep with the good flag still high, and the error there."""
+    if any(later >= earlier for earlier, later in zip(supply, supply[1:])):
+        raise MeasureError("the supply does not fall through the sweep")
+    if good[0] <= supply[0] / 2:
+        raise MeasureError("BGOOD is low at the top of the sweep")
+    last = next((index - 1 for index, level in enumerate(good) if level <= supply[index] / 2), None)
+    if last is None:
+        raise MeasureError("BGOOD never falls in the sweep")
+    return supply[last], error[last]
+
+
 def ramp_figures(supply, good, value, band):
     """Supply where the good flag first rises, the worst |value - settled| from there on, and the
     lowest supply above which value stays within band of settled, the value at the top of the sweep."""
@@ -270,26 +282,20 @@ def post_function(folder, schedule, low, high):
     print(f"max_error_lsb = {worst_code_error(table['time'], table['vout'], samples, low, high):.6g}")
 
 
-def post_ready(folder, code, low, high, exclude):
+def post_ready(folder, code, low, high):
     table = read_waveform(folder / "ready.txt", ["vout", "ready", "dvdd"])
     lsb = (high - low) / CODES
     threshold = max(table["dvdd"]) / 2
-    ready = list(table["ready"])
-    inside = [0.0] * len(ready)
-    if exclude:
-        start, stop = exclude
-        for index, moment in enumerate(table["time"]):
-            if start <= moment <= stop:
-                inside[index], ready[index] = ready[index], 0.0
-    worst, duration = worst_while_high(table["time"], table["vout"], ready, threshold, low + code * lsb)
+    worst, duration = worst_while_high(table["time"], table["vout"], table["ready"], threshold, low + code * lsb)
     print(f"ready_worst_error_lsb = {worst / lsb:.6g}")
     print(f"ready_high_us = {duration * 1e6:.6g}")
-    if exclude:
-        try:
-            left_out, _ = worst_while_high(table["time"], table["vout"], inside, threshold, low + code * lsb)
-        except MeasureError:
-            left_out = 0.0
-        print(f"excluded_error_lsb = {left_out / lsb:.6g}")
+
+
+def post_ready_dc(folder):
+    table = read_table(folder / "falling.txt", ["avdd", "bgood", "error_lsb"])
+    trip, error = falling_trip(table["avdd"], table["bgood"], table["error_lsb"])
+    print(f"fall_trip_v = {trip:.6g}")
+    print(f"error_at_fall_lsb = {error:.6g}")
 
 
 def post_ramp(folder, code, low, high, start):
@@ -309,7 +315,7 @@ def post_ramp(folder, code, low, high, start):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["linearity", "settle", "wake", "function", "ready", "ramp"])
+    parser.add_argument("bench", choices=["linearity", "settle", "wake", "function", "ready", "ready_dc", "ramp"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--rise", type=float, help="instant of the rising code step, s")
     parser.add_argument("--fall", type=float, help="instant of the falling code step, s")
@@ -317,13 +323,12 @@ def main():
     parser.add_argument("--stop", type=float, help="end of the last window, s")
     parser.add_argument("--schedule", help="instant:code pairs, comma separated")
     parser.add_argument("--code", type=int, help="code held during the wake-up")
-    parser.add_argument("--exclude", help="start:stop, s, a window left out of the READY check and reported apart")
     parser.add_argument("--low", type=float, default=0.3, help="VREFL, V")
     parser.add_argument("--high", type=float, default=1.3, help="VREFH, V")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
     needed = {"linearity": [], "settle": ["rise", "fall", "stop"], "wake": ["start", "stop", "code"], "function": ["schedule"],
-              "ready": ["code"], "ramp": ["code", "start"]}
+              "ready": ["code"], "ready_dc": [], "ramp": ["code", "start"]}
     try:
         if absent := [name for name in needed[arguments.bench] if getattr(arguments, name) is None]:
             raise MeasureError("missing --" + ", --".join(absent))
@@ -335,16 +340,12 @@ def main():
             post_wake(folder, arguments.start, arguments.stop, arguments.code, arguments.low, arguments.high)
         elif arguments.bench == "function":
             post_function(folder, arguments.schedule, arguments.low, arguments.high)
+        elif arguments.bench == "ready_dc":
+            post_ready_dc(folder)
         elif arguments.bench == "ramp":
             post_ramp(folder, arguments.code, arguments.low, arguments.high, arguments.start)
         else:
-            try:
-                exclude = tuple(float(part) for part in arguments.exclude.split(":")) if arguments.exclude else None
-            except ValueError:
-                raise MeasureError(f"--exclude {arguments.exclude!r} is not start:stop") from None
-            if exclude and (len(exclude) != 2 or exclude[0] >= exclude[1]):
-                raise MeasureError(f"--exclude {arguments.exclude!r} is not start:stop")
-            post_ready(folder, arguments.code, arguments.low, arguments.high, exclude)
+            post_ready(folder, arguments.code, arguments.low, arguments.high)
     except MeasureError as error:
         print(f"error: {arguments.bench}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -209,25 +209,68 @@ class WhileReady(unittest.TestCase):
             worst, _ = measure.worst_while_high(self.time, vout, ready, 0.6, self.target)
             self.assertAlmostEqual(worst / LSB, 2.0, delta=1e-6)
 
-    def test_excluded_window_is_reported_apart(self):
-        vout, ready = self.record(1e-6, [(0, 0.1), (6e-6, -4.0), (7e-6, 0.2)])
-        rows = ["time vout ready dvdd"] + [f"{t:.9g} {v:.9g} {r:.9g} 1.2" for t, v, r in zip(self.time, vout, ready)]
+    def run_ready(self, rows):
         with tempfile.TemporaryDirectory() as folder:
             (Path(folder) / "ready.txt").write_text("\n".join(rows) + "\n")
-            result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "ready", "--folder", folder,
-                                     "--code", "255", "--exclude", "5.5e-6:7.5e-6"], capture_output=True, text=True)
-            garbled = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "ready", "--folder", folder,
-                                      "--code", "255", "--exclude", "7.5e-6:5.5e-6"], capture_output=True, text=True)
+            return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "ready", "--folder", folder,
+                                   "--code", "255"], capture_output=True, text=True)
+
+    def test_supply_fall_while_ready_is_counted(self):
+        vout, ready = self.record(1e-6, [(0, 0.1), (6e-6, -4.0), (7e-6, 0.2)])
+        result = self.run_ready(["time vout ready dvdd"] + [f"{t:.9g} {v:.9g} {r:.9g} 1.2" for t, v, r in zip(self.time, vout, ready)])
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-        self.assertAlmostEqual(float(figures["ready_worst_error_lsb"]), 0.2, delta=1e-3)
-        self.assertAlmostEqual(float(figures["excluded_error_lsb"]), 4.0, delta=1e-3)
-        self.assertNotEqual(garbled.returncode, 0)
+        self.assertAlmostEqual(float(figures["ready_worst_error_lsb"]), 4.0, delta=1e-3)
+        self.assertAlmostEqual(float(figures["ready_high_us"]), 9.0, delta=0.02)
+
+    def test_ready_without_dvdd_column_fails(self):
+        vout, ready = self.record(1e-6, [])
+        result = self.run_ready(["time vout ready"] + [f"{t:.9g} {v:.9g} {r:.9g}" for t, v, r in zip(self.time, vout, ready)])
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no column dvdd", result.stderr)
 
     def test_ready_never_high_fails(self):
         vout, ready = self.record(20e-6, [])
         with self.assertRaises(measure.MeasureError):
             measure.worst_while_high(self.time, vout, ready, 0.6, self.target)
+
+
+class FallingTrip(unittest.TestCase):
+    def sweep(self, trip):
+        """AVDD from 3.6 V down in 10 mV steps, BGOOD high down to trip, the error growing as AVDD falls."""
+        supply = [round(3.6 - 0.01 * step, 6) for step in range(141)]
+        good = [level if level >= trip else 0.0 for level in supply]
+        error = [-0.2 - (3.6 - level) for level in supply]
+        return supply, good, error
+
+    def test_trip_and_error_at_it(self):
+        supply, good, error = self.sweep(2.6)
+        trip, worst = measure.falling_trip(supply, good, error)
+        self.assertAlmostEqual(trip, 2.6, delta=1e-9)
+        self.assertAlmostEqual(worst, -1.2, delta=1e-9)
+
+    def test_rising_sweep_fails(self):
+        supply, good, error = self.sweep(2.6)
+        with self.assertRaises(measure.MeasureError):
+            measure.falling_trip(supply[::-1], good[::-1], error[::-1])
+
+    def test_bgood_that_never_falls_fails(self):
+        supply, good, error = self.sweep(2.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.falling_trip(supply, good, error)
+
+    def test_bgood_low_from_the_start_fails(self):
+        supply, good, error = self.sweep(3.7)
+        with self.assertRaises(measure.MeasureError):
+            measure.falling_trip(supply, good, error)
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "falling.txt").write_text("v-sweep v(avdd) v(bgood)\n3.6 3.6 3.6\n")
+            result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "ready_dc", "--folder", folder],
+                                    capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no column error_lsb", result.stderr)
 
 
 class Ramp(unittest.TestCase):
