@@ -25,7 +25,11 @@ XDAC AVDD VSS VREFH VREFL dh7 dh6 dh5 dh4 dh3 dh2 dh1 dh0 dhb7 dhb6 dhb5 dhb4 dh
 + en_h enb_h swen_h swenb_h VOUT bgood pulvid_dac
 
 * bias good to the sequencer
-XDSH bgood BGOOD_N DVDD VSS pulvid_dshift
+* Two kit inverters square up the level-down shifter's slow edge before it reaches the
+* asynchronous reset of every flop in the sequencer.
+XDSH bgood bgood_d DVDD VSS pulvid_dshift
+XBGI1 bgood_i bgood_d DVDD VSS sg13g2_inv_1
+XBGI2 BGOOD_N bgood_i DVDD VSS sg13g2_inv_1
 
 * estimated wire loads of the code and control nets
 XCD0 D0 VSS cparasitic c=10f
