@@ -74,6 +74,11 @@ meas tran swen_at when v(xdut.swen)=$&half rise=1 from=5.1u
 let pulse_swen_us = (swen_at - 5.1e-6) * 1e6
 let bgood_us = (bgood_at - 1e-6) * 1e6
 
+* READY falls on the AVDD fall, late, so VOUT leaves its code while READY is still high
+meas tran ready_fall_at when v(ready)=$&half fall=1 from=10u
+meas tran ready_fall_avdd_v find v(avdd) when v(ready)=$&half fall=1 from=10u
+let ready_fall_ns = (ready_fall_at - 10e-6) * 1e9
+
 * switch open, READY low and VOUT at VSS while AVDD sits at 1.2 V
 meas tran dip_ready_max_v max v(ready) from=11.5u to=16u
 meas tran dip_swen_max_v max v(xdut.swen) from=11.5u to=16u
@@ -86,6 +91,6 @@ meas tran rewake_ready_at when v(ready)=$&half rise=1 from=17u
 let rewake_ready_us = (rewake_ready_at - 17e-6) * 1e6
 meas tran final_vout find v(vout) at=23u
 let final_error_lsb = (final_vout - 0.3 - 200 / 256) * 256
-print bgood_us bgood_avdd_v pulse_swen_us dip_vout_max_mv rewake_ready_us final_error_lsb
+print bgood_us bgood_avdd_v pulse_swen_us ready_fall_ns ready_fall_avdd_v dip_vout_max_mv rewake_ready_us final_error_lsb
 .endc
 .end
