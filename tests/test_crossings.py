@@ -2,6 +2,7 @@
 
 import sys
 import unittest
+from unittest import mock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -63,6 +64,24 @@ class Parse(unittest.TestCase):
         figures, rows, failure = crossings.parse("lshift_failsafe_slow", "fast_hot", output)
         self.assertEqual(figures, {"out_max_v": "0.051..0.13(sigma 0.032)", "outb_min_v": "3.6"})
         self.assertEqual(rows[0][:2], ("failsafe_slow_out", "met on the schematic"))
+        self.assertIsNone(failure)
+
+
+class Arguments(unittest.TestCase):
+    def test_one_sample_is_refused(self):
+        argv = ["crossings.py", "config.toml", "out.rst", "--title", "x", "--runs", "lshift:typical", "--samples", "1"]
+        with mock.patch.object(sys, "argv", argv), mock.patch.object(crossings.subprocess, "run") as run:
+            with self.assertRaises(SystemExit):
+                crossings.main()
+        run.assert_not_called()
+
+    def test_samples_reach_signoff(self):
+        with mock.patch.object(crossings.subprocess, "run") as run:
+            run.return_value = mock.Mock(stdout="lshift typical mismatch: tpd_rise_ns=12..13(sigma 0.4)\n", stderr="", returncode=0)
+            bench, corner, figures, rows, failure = crossings.run("config.toml", "lshift", "typical", samples=5)
+        command = run.call_args[0][0]
+        self.assertEqual(command[command.index("--samples") + 1], "5")
+        self.assertEqual(figures, {"tpd_rise_ns": "12..13(sigma 0.4)"})
         self.assertIsNone(failure)
 
 
