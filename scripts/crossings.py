@@ -53,7 +53,8 @@ def run(config, bench, corner, at=None, samples=0):
         command += ["--at", at]
     result = subprocess.run(command, capture_output=True, text=True)
     figures, rows, failure = parse(bench, corner, result.stdout + result.stderr)
-    if result.returncode != 0 and failure is None:
+    # A missed row also ends signoff sim with 1, and the table keeps its figures and verdicts.
+    if result.returncode != 0 and failure is None and not rows:
         failure = f"signoff sim exited with {result.returncode}"
     return bench, corner, figures, rows, failure
 

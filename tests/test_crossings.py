@@ -75,6 +75,21 @@ class Arguments(unittest.TestCase):
                 crossings.main()
         run.assert_not_called()
 
+    def test_missed_row_keeps_the_figures(self):
+        output = MISSED
+        with mock.patch.object(crossings.subprocess, "run") as run:
+            run.return_value = mock.Mock(stdout=output, stderr="", returncode=1)
+            bench, corner, figures, rows, failure = crossings.run("config.toml", "stability", "sf_cold")
+        self.assertEqual(figures, {"pm_deg": "48.1"})
+        self.assertTrue(rows[0][1].startswith("missed"))
+        self.assertIsNone(failure)
+
+    def test_exit_without_output_fails(self):
+        with mock.patch.object(crossings.subprocess, "run") as run:
+            run.return_value = mock.Mock(stdout="", stderr="SIGNOFF ERROR: no such bench", returncode=2)
+            bench, corner, figures, rows, failure = crossings.run("config.toml", "stability", "sf_cold")
+        self.assertIsNotNone(failure)
+
     def test_samples_reach_signoff(self):
         with mock.patch.object(crossings.subprocess, "run") as run:
             run.return_value = mock.Mock(stdout="lshift typical mismatch: tpd_rise_ns=12..13(sigma 0.4)\n", stderr="", returncode=0)
