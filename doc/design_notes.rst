@@ -152,9 +152,15 @@ Runs stopped where the sequencer's flops switched
    The kit's standard-cell netlists and the leaf schematics have no wiring capacitance on their internal nodes, so the stack and latch nodes in the flops carry junction charge alone. Every node now gets 0.5 fF of wiring (ngspice cshunt). With it the stopped cases complete, including the old DVDD ramp from 0 V at slow_cold, and the whole run met every row, but the wake runs take 1.65 times as long (307 s against 185 s at typical). The pins keep 100 fF of route and the comparator nodes their estimates.
    The trapezoidal rule without cshunt also completed each stopped case when run alone, and ran a wake-up in 148 s, but a whole run with it stopped at clock edges in three power runs (4.25 us) and in the wake-up at slow_hot (2.16 us), so the gear method with cshunt stays.
 
-Re-wake after the power-down pulse stopped at typical (open)
-   make modes ran the supplies benches at the four corners. supplies_modes at typical stopped with a time step too small at 5.19 us, 94 ns after the 300 ns power-down pulse ended, on vrefh, while slow_cold, slow_hot and fast_hot completed with every row met. The case is listed in doc/modes.rst and in the pending list. CI runs the bench at slow_cold, where the bias restarts slowest.
+Runs stopped where BGOOD moved
+   supplies_modes at typical stopped with a time step of 6e-21 s at 5.19 us, 94 ns after the 300 ns power-down pulse, on vrefh, as the bias restarted. Two of the review's runs stopped at slow_cold on the PD pin: codes changing every 500 ns in the count (at a clock edge 2.25 us after the release of PD) and a 300 ns power-down pulse while active (0.1 us after it). All three completed without KLU, but without KLU supplies_modes stopped at slow_cold instead, at 10.41 us on vrefh, where BGOOD falls in the AVDD dip and where an earlier run had stopped (see the entry on the sequencer's flops above). A trial of a slow AVDD fall stopped with either solver at the instant BGOOD was due to fall.
+   The node that ngspice names is only the first unconverged node in its list, and vrefh is the first node of supplies_modes that is not tied to a source, so these time points failed as a whole rather than at one device. ngspice chooses its pivot order once, at the first time point, and keeps it for the whole transient, so which solver fails at a hard point is a matter of that order, and taking rshunt out (1 pS on each diagonal) was enough for the typical run to pass 5.19 us with KLU. The hard points were where BGOOD moved. BGOOD_N came straight from pulvid_dshift, an hv inverter on DVDD whose slow edge went into the NOR that resets all eight flops, so every flop's latch passed slowly through its switching point at once.
+   Two sg13g2_inv_1 now square up BGOOD_N between the level-down shifter and the sequencer. With them supplies_modes completed at typical with KLU (rshunt kept) and at slow_cold without KLU, with every row but the READY row (see the next entry) met, and make modes completed supplies_modes and the 1 us fall at every corner, and the code steps and the power-down pulse at slow_cold, all with KLU. The benches keep KLU, so the change costs no CPU time. Without KLU the runs took 1.7 to 1.8 times as long on the same loaded machine (413 s against 237 s to 5.3 and 5.19 us of supplies_modes at typical, 28.4 against 16.1 minutes for supplies_modes at slow_cold), and 13.2 minutes for a wake-up at typical, where CI's runs with KLU take 4.5 minutes. Dropping KLU from the clocked benches would add at least 70 CPU-minutes to CI.
 
+READY stays high through a fall of AVDD (open)
+   With AVDD falling from 3.0 to 1.2 V in 1 us while active, READY stayed high for 0.42 us into the fall while VOUT went 4.98 LSB below code 200 (modes_fall, slow_cold), and the READY check of supplies_modes had left that window out. On a fall of 0.1 V/us READY fell only at 2.44 V, with VOUT 0.83 LSB low (modes_fall, slow_cold, avdd_fall=0.1).
+   Two errors add up. VOUT lags a falling supply by about 2.4 LSB for each V/us (modes_fall at 0.1 V/us, slow_cold and slow_hot), and its static error at code 200 grows as AVDD falls, from 0.19 LSB at 3.0 V to 0.35 LSB at 2.6 V and 0.55 LSB at 2.45 V (ready_dc, slow_cold, ideal references; the bench's 54 ohm references add about 0.05 LSB). The bias-good comparator has 0.16 V of hysteresis, so BGOOD falls at 2.49, 2.61, 2.50 and 2.58 V (ready_dc at slow_cold, slow_hot, typical and fast_hot), where the static error alone is 0.41 to 0.48 LSB. No rate of fall keeps READY valid at slow_cold or slow_hot, and at typical and fast_hot only falls below about 0.01 V/us would. A READY that falls ahead of VOUT on the 1 us fall would need a detector of the supply's slope that trips within about 30 ns, and a regulator's ripple would trip it as well.
+   A trial with the hysteresis cut to about 20 mV (MN10 1.3 um wide, MN12 60 um long in pulvid_bias) moved the falling trip to 2.59, 2.79, 2.63 and 2.77 V, with 0.33 to 0.38 LSB of static error there (ready_dc), and kept the bias rows (startup 0.15 us, headroom_trip 2.81 V, headroom_margin 0.12 V, at the four corners). That would leave READY valid up to about 0.02 V/us. A supplies_modes run with that fall, at 0.02 V/us from 9 us to 2.5 V with the clock stopped while READY was high, then stopped at slow_cold, with KLU and without it, at 30.4 us (on pd and on the SWEN shifter's INB), when AVDD had just reached the new trip and before READY fell. With little hysteresis left the comparator hardly regenerates, so BGOOD crosses slowly. That trial ran before BGOOD_N was squared up (previous entry) and was not repeated, and the hysteresis was not changed, since pulvid_bias is being changed for its power-down clamps. modes_ready_error stands in the pending list until the smaller hysteresis is taken up and shown with a slow fall at every corner. supplies_modes keeps its 1 us fall, and the READY check covers the whole run.
 
 Power-down current read 9 nA high through the node shunts (open)
    The power-down sweep (make pdtemp) gave 10.7 nA at typical and -40 C, where the circuit itself leaks almost nothing. With the node shunts raised from 1 Tohm to 10 Tohm the same point gave 1.1 nA, and at fast_hot and 125 C 48.9 nA fell to 39.7 nA. At 3.6 pA a node, the 1 Tohm on each of some 2,600 nodes adds about 9.4 nA at 3.6 V.
