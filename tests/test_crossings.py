@@ -2,6 +2,7 @@
 
 import sys
 import unittest
+from unittest import mock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,6 +57,47 @@ class Parse(unittest.TestCase):
         figures, rows, failure = crossings.parse("wake", "slow_cold", output)
         self.assertEqual(figures, {"clk_phase=0: wake_us": "3.1"})
         self.assertTrue(failure.startswith("clk_phase=1.25e-07: ngspice"))
+
+    def test_mismatch_ranges_are_kept(self):
+        output = ("lshift_failsafe_slow fast_hot mismatch: out_max_v=0.051..0.13(sigma 0.032), outb_min_v=3.6\n"
+                  "row failsafe_slow_out, met on the schematic: 0.13 V (at most 0.3) at fast_hot sample 5\n")
+        figures, rows, failure = crossings.parse("lshift_failsafe_slow", "fast_hot", output)
+        self.assertEqual(figures, {"out_max_v": "0.051..0.13(sigma 0.032)", "outb_min_v": "3.6"})
+        self.assertEqual(rows[0][:2], ("failsafe_slow_out", "met on the schematic"))
+        self.assertIsNone(failure)
+
+
+class Arguments(unittest.TestCase):
+    def test_one_sample_is_refused(self):
+        argv = ["crossings.py", "config.toml", "out.rst", "--title", "x", "--runs", "lshift:typical", "--samples", "1"]
+        with mock.patch.object(sys, "argv", argv), mock.patch.object(crossings.subprocess, "run") as run:
+            with self.assertRaises(SystemExit):
+                crossings.main()
+        run.assert_not_called()
+
+    def test_missed_row_keeps_the_figures(self):
+        output = MISSED
+        with mock.patch.object(crossings.subprocess, "run") as run:
+            run.return_value = mock.Mock(stdout=output, stderr="", returncode=1)
+            bench, corner, figures, rows, failure = crossings.run("config.toml", "stability", "sf_cold")
+        self.assertEqual(figures, {"pm_deg": "48.1"})
+        self.assertTrue(rows[0][1].startswith("missed"))
+        self.assertIsNone(failure)
+
+    def test_exit_without_output_fails(self):
+        with mock.patch.object(crossings.subprocess, "run") as run:
+            run.return_value = mock.Mock(stdout="", stderr="SIGNOFF ERROR: no such bench", returncode=2)
+            bench, corner, figures, rows, failure = crossings.run("config.toml", "stability", "sf_cold")
+        self.assertIsNotNone(failure)
+
+    def test_samples_reach_signoff(self):
+        with mock.patch.object(crossings.subprocess, "run") as run:
+            run.return_value = mock.Mock(stdout="lshift typical mismatch: tpd_rise_ns=12..13(sigma 0.4)\n", stderr="", returncode=0)
+            bench, corner, figures, rows, failure = crossings.run("config.toml", "lshift", "typical", samples=5)
+        command = run.call_args[0][0]
+        self.assertEqual(command[command.index("--samples") + 1], "5")
+        self.assertEqual(figures, {"tpd_rise_ns": "12..13(sigma 0.4)"})
+        self.assertIsNone(failure)
 
 
 class Table(unittest.TestCase):
