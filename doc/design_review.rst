@@ -149,3 +149,106 @@ Review of the first landing
      - serious
      - The DC benches keep the level-shifter latches out of their path, the linearity bench sweeps the selects at DC, the mid-code points use KLU, the decks run their transient once, the mode cases run in CI at their worst corner only, and the decode fault aims at a 30 s bench.
      - the whole sign-off run, with each bench's CPU time in the README.
+
+Review of the whole landing
+---------------------------
+
+The landing that completed the specification was read as a design review, with a whole run on a clean clone and further runs at typical, slow_cold and fast and cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The decoder's join to the core was exercised at the 16 function codes only, so rows 5 and 6 swapped there passed every row.
+     - serious
+     - A linearity bench from the converter's code inputs (D and DB at AVDD level) through the decoder, the join, the core and the buffer, reading TAP and VOUT at all 256 codes. A DC sweep through the decoder takes 70 to 100 Newton iterations a code, 4.8 minutes at typical, and fell back to gmin stepping 28 times in 10 minutes at slow_cold, so it runs at typical with nominal devices. The locked dnl and inl rows keep the sweep of the selects through the switches, the core and the buffer, with their samples at every corner, and the decoder's 256 patterns are checked alone at every corner. This falls short of the review's fix, which asked for the locked rows at every corner through the decoder.
+     - linearity_path (dnl_path, inl_path) at typical in CI; the planted fault converter_rows_5_6_swapped fails dnl_path (31 LSB at typical); decode_errors at every corner.
+   * - T2
+     - A wake-up run that ended off its code reported the whole window, which passed the limit.
+     - serious
+     - A run that ends more than 4 LSB from its code reports one second, which fails every time limit, and each wake run prints its end error.
+     - the measurement test of a waveform that never reaches its code; wake, wake_mismatch and wake_end_error (the end error of the five samples, reported) in CI.
+   * - T3
+     - The READY check left out the 1 us AVDD fall, in which READY stays high while VOUT is 4.7 to 5.1 LSB off.
+     - serious
+     - The window is gone, and supplies_modes prints when READY falls. The bias-good comparator falls where the static error at code 200 is already 0.41 to 0.48 LSB, so no rate of fall keeps READY valid at slow_cold. Not mended: modes_ready_error stands in the pending list with three recorded attempts (doc/attempts/modes_ready_error.rst), and the datasheet gives the 1 us fall's error.
+     - modes_ready_error (supplies_modes, slow_cold) in CI, pending; modes_fall at every corner and ready_dc in make modes.
+   * - T4
+     - CLK was allowed to stop once READY was high, so a BGOOD dip left the switch open until the clock returned.
+     - serious
+     - READY low with PD low is the clock request, stated in the datasheet and README.
+     - the logic bench's case (CLK stopped after READY, a BGOOD dip, CLK restarted when READY falls, READY back after a full count) in CI; supplies_clock at slow_cold in make modes.
+   * - T5
+     - Mode changes stopped with a time step too small at slow_cold, and supplies_modes at typical.
+     - serious
+     - Every stop sat where BGOOD_N moved. It came straight from the hv down-shifter, whose slow edge fed the NOR that resets the flops, so two kit inverters now square it up. KLU stays, since runs without it took 1.75 times as long.
+     - supplies_modes at slow_cold in CI, and at every corner in make modes, where modes_codes and modes_pulse keep both review cases at slow_cold.
+   * - T6
+     - 1 Tohm on every node added about 9.4 nA to the power-down figure.
+     - minor
+     - rshunt is gone. Minimum clamps gated by ENB hold the bias's resistor chain, its source nodes, the replica chain and the start-up stack at VSS in power-down. cshunt stays until the sequencer is simulated from its extracted layout, and adds 26 % to a string tap's extracted capacitance, 2.4 % to a column line's and 2.2 % to TAP's.
+     - power (pd_current) and the supplies benches at every corner in CI without rshunt.
+   * - T7
+     - A DC sweep of AVDD ended with both fail-safe shifter outputs low at the hot corners.
+     - minor
+     - That point is a saddle, but the latch also held the active state once DVDD was lost. A pull-up chain on LATCHN now leaves the safe state as the only one.
+     - make failsafe (DC point, a 1 ms ramp and a loss of DVDD, five samples, at the four corners and sf and fs hot, doc/failsafe.rst); lshift_failsafe and supplies_dvdd_absent in CI.
+   * - T8
+     - READY's error at the wake-up held the static offset, so the settling part of it was unknown.
+     - minor
+     - Each wake run prints READY's error against VOUT's own settled value.
+     - wake_ready_settled (five samples at slow_cold, within 0.5 LSB) in CI.
+   * - T9
+     - The README claimed that the row order cancels a gradient in both directions.
+     - minor
+     - README and datasheet give each direction: the order cuts the y figure eightfold, and x keeps the serpentine's own 0.0019 LSB at 1 %/mm.
+     - gradient_inl in make test.
+   * - T10
+     - With AVDD and DVDD at 0 V and the references up, VREFH sourced 2.8 to 4.6 mA into AVDD through a PMOS junction of the top cut switch.
+     - serious
+     - Both cut switches are NMOS only, redrawn in the core's layout, so no junction at either reference pin conducts into an absent AVDD.
+     - refs_vrefh_current and refs_vrefl_current (supplies_refs, at most 1 uA, every corner) in CI; the core's DRC, LVS and DNL in the pulvid_core configuration.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A ramp generator in the macro stops ramping when the clock stops on READY.
+     - serious
+     - No ramp generator; the clock request stays READY low with PD low.
+     - the logic bench's clock-request case in CI.
+   * - P2
+     - Nothing in the plan held a single-code step across a row boundary within 0.5 LSB of its direction.
+     - serious
+     - A change of any code bit after the shifters fires a one-shot of about 250 ns that opens the output switch with the pull-down off, so the load holds VOUT while VFB settles.
+     - glitch at every corner in CI; oneshot (hold and restart within 150 to 400 ns) at every corner; the planted fault deglitch_pulldown_on_hold fails the glitch row.
+   * - P3
+     - Dropping cshunt brings back the stops at flop events.
+     - serious
+     - cshunt stays until the sequencer is simulated from its extracted layout; rshunt goes with DC paths in the circuit.
+     - every CI run completes; the design notes give cshunt's share on the drawn core.
+   * - P4
+     - The ramp logic grows the sequencer eightfold and the clocked benches with it.
+     - serious
+     - No ramp logic in the macro; the chip's controller steps D.
+     - the CPU time of each bench in the README.
+   * - P5
+     - Soft start from code 0 still connects at full slew.
+     - minor
+     - Moot without the ramp generator; the wake-up from VSS to the code is in the datasheet.
+     - the wake plot in the datasheet.
