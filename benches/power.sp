@@ -58,10 +58,9 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .save v(vout) v(ready) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) @n.xdut.xana.xdac.xpath.xbias.xmn5.nsg13_hv_nmos[ids]
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-* time steps of 5 ns around the wake-up, where longer steps stopped runs, while the quiet
-* windows run with steps of up to 100 ns
-VSTEP step 0 PULSE(0 1 1.5u 5n 5n 0 10n 500)
-.tran 5n 12u 0 100n
+* steps of at most 5 ns, where longer ones stopped runs at the wake-up
+* A pulse source forcing a breakpoint every 5 ns took 1.8 times as long in the wake bench.
+.tran 5n 12u 0 5n
 
 .control
 run

@@ -62,10 +62,9 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .save v(vout) v(ready) v(dvdd) v(xdut.swen) v(xdut.bgood_n) v(xdut.xana.xdac.xpath.vfb) i(vavdd) i(virefh) i(virefl)
 * KLU runs the clocked macro about 1.5 times faster; the operating-point benches keep the default solver, which converges there more often
 .options klu
-* time steps of 5 ns from 0.5 us before the release, where longer steps stopped runs,
-* while the quiet power-down before it runs with steps of up to 100 ns
-VSTEP step 0 PULSE(0 1 1.5u 5n 5n 0 10n 500)
-.tran 2n 6.5u 0 100n
+* steps of at most 5 ns, where longer ones stopped runs at the release
+* A pulse source forcing a breakpoint every 5 ns from 1.5 us took 1.8 times as long at slow_cold.
+.tran 2n 6.5u 0 5n
 
 .control
 set wr_singlescale
