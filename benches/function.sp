@@ -15,15 +15,17 @@ XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
 * codes through 1.2 kohm drivers and 100 fF of route
-* code schedule 0:0,6.5e-06:1,7.15e-06:15,7.8e-06:16,8.45e-06:17,9.1e-06:63,9.75e-06:64,1.04e-05:127,1.105e-05:128,1.17e-05:129,1.235e-05:191,1.3e-05:200,1.365e-05:239,1.43e-05:240,1.495e-05:254,1.56e-05:255, typed out by benches/code_pwl.py
-VD0 d0_src 0 PWL(0 0 6.5e-06 0 6.501e-06 {dvdd} 7.8e-06 {dvdd} 7.801e-06 0 8.45e-06 0 8.451e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.17e-05 0 1.1701e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.365e-05 0 1.3651e-05 {dvdd} 1.43e-05 {dvdd} 1.4301e-05 0 1.56e-05 0 1.5601e-05 {dvdd})
-VD1 d1_src 0 PWL(0 0 7.15e-06 0 7.151e-06 {dvdd} 7.8e-06 {dvdd} 7.801e-06 0 9.1e-06 0 9.101e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.235e-05 0 1.2351e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.365e-05 0 1.3651e-05 {dvdd} 1.43e-05 {dvdd} 1.4301e-05 0 1.495e-05 0 1.4951e-05 {dvdd})
-VD2 d2_src 0 PWL(0 0 7.15e-06 0 7.151e-06 {dvdd} 7.8e-06 {dvdd} 7.801e-06 0 9.1e-06 0 9.101e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.235e-05 0 1.2351e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.365e-05 0 1.3651e-05 {dvdd} 1.43e-05 {dvdd} 1.4301e-05 0 1.495e-05 0 1.4951e-05 {dvdd})
-VD3 d3_src 0 PWL(0 0 7.15e-06 0 7.151e-06 {dvdd} 7.8e-06 {dvdd} 7.801e-06 0 9.1e-06 0 9.101e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.235e-05 0 1.2351e-05 {dvdd} 1.43e-05 {dvdd} 1.4301e-05 0 1.495e-05 0 1.4951e-05 {dvdd})
-VD4 d4_src 0 PWL(0 0 7.8e-06 0 7.801e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.235e-05 0 1.2351e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.43e-05 0 1.4301e-05 {dvdd})
-VD5 d5_src 0 PWL(0 0 9.1e-06 0 9.101e-06 {dvdd} 9.75e-06 {dvdd} 9.751e-06 0 1.04e-05 0 1.0401e-05 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.235e-05 0 1.2351e-05 {dvdd} 1.3e-05 {dvdd} 1.3001e-05 0 1.365e-05 0 1.3651e-05 {dvdd})
-VD6 d6_src 0 PWL(0 0 9.75e-06 0 9.751e-06 {dvdd} 1.105e-05 {dvdd} 1.1051e-05 0 1.3e-05 0 1.3001e-05 {dvdd})
-VD7 d7_src 0 PWL(0 0 1.105e-05 0 1.1051e-05 {dvdd})
+* Each code is held 0.65 us after a one-code step and 1.2 us after a longer one: the hold after a
+* code change adds up to 0.33 us (slow_hot) to the settling, and a full-scale step settles in 0.92 us there.
+* code schedule 0:0,6.5e-06:1,7.15e-06:15,8.35e-06:16,9e-06:17,9.65e-06:63,1.085e-05:64,1.15e-05:127,1.27e-05:128,1.335e-05:129,1.4e-05:191,1.52e-05:200,1.64e-05:239,1.76e-05:240,1.825e-05:254,1.945e-05:255, typed out by benches/code_pwl.py
+VD0 d0_src 0 PWL(0 0 6.5e-06 0 6.501e-06 {dvdd} 8.35e-06 {dvdd} 8.351e-06 0 9e-06 0 9.001e-06 {dvdd} 1.085e-05 {dvdd} 1.0851e-05 0 1.15e-05 0 1.1501e-05 {dvdd} 1.27e-05 {dvdd} 1.2701e-05 0 1.335e-05 0 1.3351e-05 {dvdd} 1.52e-05 {dvdd} 1.5201e-05 0 1.64e-05 0 1.6401e-05 {dvdd} 1.76e-05 {dvdd} 1.7601e-05 0 1.945e-05 0 1.9451e-05 {dvdd})
+VD1 d1_src 0 PWL(0 0 7.15e-06 0 7.151e-06 {dvdd} 8.35e-06 {dvdd} 8.351e-06 0 9.65e-06 0 9.651e-06 {dvdd} 1.085e-05 {dvdd} 1.0851e-05 0 1.15e-05 0 1.1501e-05 {dvdd} 1.27e-05 {dvdd} 1.2701e-05 0 1.4e-05 0 1.4001e-05 {dvdd} 1.52e-05 {dvdd} 1.5201e-05 0 1.64e-05 0 1.6401e-05 {dvdd} 1.76e-05 {dvdd} 1.7601e-05 0 1.825e-05 0 1.8251e-05 {dvdd})
+VD2 d2_src 0 PWL(0 0 7.15e-06 0 7.151e-06 {dvdd} 8.35e-06 {dvdd} 8.351e-06 0 9.65e-06 0 9.651e-06 {dvdd} 1.085e-05 {dvdd} 1.0851e-05 0 1.15e-05 0 1.1501e-05 {dvdd} 1.27e-05 {dvdd} 1.2701e-05 0 1.4e-05 0 1.4001e-05 {dvdd} 1.52e-05 {dvdd} 1.5201e-05 0 1.64e-05 0 1.6401e-05 {dvdd} 1.76e-05 {dvdd} 1.7601e-05 0 1.825e-05 0 1.8251e-05 {dvdd})
+VD3 d3_src 0 PWL(0 0 7.15e-06 0 7.151e-06 {dvdd} 8.35e-06 {dvdd} 8.351e-06 0 9.65e-06 0 9.651e-06 {dvdd} 1.085e-05 {dvdd} 1.0851e-05 0 1.15e-05 0 1.1501e-05 {dvdd} 1.27e-05 {dvdd} 1.2701e-05 0 1.4e-05 0 1.4001e-05 {dvdd} 1.76e-05 {dvdd} 1.7601e-05 0 1.825e-05 0 1.8251e-05 {dvdd})
+VD4 d4_src 0 PWL(0 0 8.35e-06 0 8.351e-06 {dvdd} 1.085e-05 {dvdd} 1.0851e-05 0 1.15e-05 0 1.1501e-05 {dvdd} 1.27e-05 {dvdd} 1.2701e-05 0 1.4e-05 0 1.4001e-05 {dvdd} 1.52e-05 {dvdd} 1.5201e-05 0 1.76e-05 0 1.7601e-05 {dvdd})
+VD5 d5_src 0 PWL(0 0 9.65e-06 0 9.651e-06 {dvdd} 1.085e-05 {dvdd} 1.0851e-05 0 1.15e-05 0 1.1501e-05 {dvdd} 1.27e-05 {dvdd} 1.2701e-05 0 1.4e-05 0 1.4001e-05 {dvdd} 1.52e-05 {dvdd} 1.5201e-05 0 1.64e-05 0 1.6401e-05 {dvdd})
+VD6 d6_src 0 PWL(0 0 1.085e-05 0 1.0851e-05 {dvdd} 1.27e-05 {dvdd} 1.2701e-05 0 1.52e-05 0 1.5201e-05 {dvdd})
+VD7 d7_src 0 PWL(0 0 1.27e-05 0 1.2701e-05 {dvdd})
 XRD0 d0_src d0 0 rppd w=0.5u l=2u b=0 m=1
 XCWD0 d0 0 cparasitic c=100f
 XRD1 d1_src d1 0 rppd w=0.5u l=2u b=0 m=1
@@ -63,13 +65,13 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 1.625e-05 0 5n
+tran 2n 2.01e-05 0 5n
 wrdata function.txt v(vout)
 
 * ready after wake-up, and still ready at the end
 let half = vecmax(v(dvdd)) / 2
 meas tran ready_at when v(ready)=$&half rise=1
-meas tran ready_end_v find v(ready) at=1.623e-05
+meas tran ready_end_v find v(ready) at=2.008e-05
 let ready_us = ready_at * 1e6
 print ready_us ready_end_v
 .endc

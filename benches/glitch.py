@@ -9,9 +9,17 @@ from pathlib import Path
 from measure import CODES, MeasureError, read_waveform, value_at, window
 
 ROW = 16
+# The bench runs the 15 row boundaries in three parts of five, one run each, so that no run is long. Each part
+# starts below its first boundary, closes the switch at 3 us and steps every 0.8 us from 3.6 us: up across a
+# boundary, back down, and on to the code below the next boundary.
+PARTS = 3
+START = 3.6e-6
+SPACING = 0.8e-6
 # VOUT is read this long after the switch opens and before it starts to close, clear of the gate edges
 SETTLED = 5e-9
 MARGIN = 2e-9
+# A step must end within this of its code's ideal level, LSB: well beyond the converter's own error
+OFF_CODE = 4
 
 
 def parse_schedule(text):
@@ -29,8 +37,31 @@ def parse_schedule(text):
     return schedule
 
 
-def boundary_steps(schedule, end):
-    """(start, stop, before, after) of each single-code step across a row boundary, to the next step or the end."""
+def part_boundaries(part):
+    """The row boundaries (the code above each) that a part of the bench crosses."""
+    if not 1 <= part <= PARTS:
+        raise MeasureError(f"part {part} is not one of 1 to {PARTS}")
+    size = (CODES // ROW - 1) // PARTS
+    return [ROW * index for index in range(size * (part - 1) + 1, size * part + 1)]
+
+
+def part_schedule(part):
+    """instant:code pairs of one part: each boundary up and back down, then on to below the next."""
+    boundaries = part_boundaries(part)
+    codes = []
+    for index, boundary in enumerate(boundaries):
+        codes += [boundary, boundary - 1] + ([boundaries[index + 1] - 1] if index + 1 < len(boundaries) else [])
+    return ",".join([f"0:{boundaries[0] - 1}"] + [f"{START + SPACING * index:.6g}:{code}" for index, code in enumerate(codes)])
+
+
+def part_end(part):
+    """End of a part's run: one spacing after its last step."""
+    return START + SPACING * (3 * len(part_boundaries(part)) - 1)
+
+
+def boundary_steps(schedule, end, boundaries=range(ROW, CODES, ROW)):
+    """(start, stop, before, after) of each single-code step across a row boundary, to the next step or the end;
+    every boundary listed must be crossed both ways."""
     steps = []
     for index in range(1, len(schedule)):
         before = schedule[index - 1][1]
@@ -38,7 +69,7 @@ def boundary_steps(schedule, end):
         stop = schedule[index + 1][0] if index + 1 < len(schedule) else end
         if abs(after - before) == 1 and max(before, after) % ROW == 0:
             steps.append((start, stop, before, after))
-    wanted = {(boundary - 1, boundary) for boundary in range(ROW, CODES, ROW)}
+    wanted = {(boundary - 1, boundary) for boundary in boundaries}
     wanted |= {(after, before) for before, after in wanted}
     missing = sorted(wanted - {(before, after) for _, _, before, after in steps})
     if missing:
@@ -118,17 +149,21 @@ def worst(figures, name, key=abs):
     return max((entry[name] for entry in figures), key=key)
 
 
-def post_glitch(folder, schedule, low, high):
+def post_glitch(folder, schedule, low, high, boundaries=range(ROW, CODES, ROW)):
     table = read_waveform(folder / "glitch.txt", ["vout", "xdut.tg_h", "xdut.tgb_h"])
     time, vout, gate, gate_bar = table["time"], table["vout"], table["xdut.tg_h"], table["xdut.tgb_h"]
     lsb = (high - low) / CODES
-    steps = boundary_steps(parse_schedule(schedule), time[-1])
+    steps = boundary_steps(parse_schedule(schedule), time[-1], boundaries)
     figures = []
     for step in steps:
         entry = step_figures(time, vout, gate, gate_bar, step, max(gate), lsb)
         # A step that never completes would show no glitch at all.
         if abs(entry["step_lsb"] - 1) > 0.5:
             raise MeasureError(f"VOUT moved {entry['step_lsb']:.3g} LSB on {step[2]} to {step[3]}, not one code")
+        # nor would a run of other codes than the schedule's
+        off = (value_at(time, vout, step[1]) - low) / lsb - step[3]
+        if abs(off) > OFF_CODE:
+            raise MeasureError(f"VOUT ends {off:.3g} LSB away from code {step[3]} after the step at {step[0] * 1e6:.4g} us")
         print(f"step {step[2]} to {step[3]} at {step[0] * 1e6:.4g} us: against {entry['glitch_lsb']:.4f} LSB, "
               f"impulse {entry['impulse_nvs']:.4f} nV s, hold {entry['hold_ns']:.1f} ns, "
               f"injection {entry['injection_lsb']:.4f} LSB, droop {entry['droop_lsb']:.4f} LSB")
@@ -149,12 +184,31 @@ def post_glitch(folder, schedule, low, high):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--schedule", required=True, help="instant:code pairs of the bench, comma separated")
+    which = parser.add_mutually_exclusive_group(required=True)
+    which.add_argument("--schedule", help="instant:code pairs of a bench that crosses every boundary, comma separated")
+    which.add_argument("--part", help=f"part 1 to {PARTS} of benches/glitch.sp (its five boundaries)")
+    parser.add_argument("--boundaries", help="with --schedule, the boundaries (the code above each) that it crosses, "
+                        "comma separated; every one of the 15 if not given")
     parser.add_argument("--low", type=float, default=0.3, help="VREFL, V")
     parser.add_argument("--high", type=float, default=1.3, help="VREFH, V")
     arguments = parser.parse_args()
     try:
-        post_glitch(Path(arguments.folder), arguments.schedule, arguments.low, arguments.high)
+        if arguments.part is None:
+            boundaries = range(ROW, CODES, ROW)
+            if arguments.boundaries is not None:
+                try:
+                    boundaries = [int(code) for code in arguments.boundaries.split(",")]
+                except ValueError:
+                    raise MeasureError(f"boundaries {arguments.boundaries!r} are not codes") from None
+                if any(code % ROW or not 0 < code < CODES for code in boundaries):
+                    raise MeasureError(f"boundaries {arguments.boundaries!r} are not row boundaries")
+            post_glitch(Path(arguments.folder), arguments.schedule, arguments.low, arguments.high, boundaries)
+        else:
+            try:
+                part = int(arguments.part)
+            except ValueError:
+                raise MeasureError(f"part {arguments.part!r} is not a number") from None
+            post_glitch(Path(arguments.folder), part_schedule(part), arguments.low, arguments.high, part_boundaries(part))
     except MeasureError as error:
         print(f"error: glitch: {error}", file=sys.stderr)
         sys.exit(1)

@@ -14,17 +14,40 @@ VREFL refl_src 0 0.3
 XRREFL refl_src vrefl 0 rppd w=10u l=1.8u b=0 m=1
 XCREFL vrefl 0 cap_cmim w=57.7u l=57.7u m=1
 
-* one code up and back down across each row boundary, then on to the next, 0.8 us apart, with
+* Three parts of five row boundaries each, one run each, chosen by the parameter part that the rows set:
+* one code up and back down across each boundary, then on to below the next, 0.8 us apart, with
 * 1 ns edges through 1.2 kohm drivers and 100 fF of route
-* code schedule 0:15,3.6e-06:16,4.4e-06:15,5.2e-06:31,6e-06:32,6.8e-06:31,7.6e-06:47,8.4e-06:48,9.2e-06:47,1e-05:63,1.08e-05:64,1.16e-05:63,1.24e-05:79,1.32e-05:80,1.4e-05:79,1.48e-05:95,1.56e-05:96,1.64e-05:95,1.72e-05:111,1.8e-05:112,1.88e-05:111,1.96e-05:127,2.04e-05:128,2.12e-05:127,2.2e-05:143,2.28e-05:144,2.36e-05:143,2.44e-05:159,2.52e-05:160,2.6e-05:159,2.68e-05:175,2.76e-05:176,2.84e-05:175,2.92e-05:191,3e-05:192,3.08e-05:191,3.16e-05:207,3.24e-05:208,3.32e-05:207,3.4e-05:223,3.48e-05:224,3.56e-05:223,3.64e-05:239,3.72e-05:240,3.8e-05:239, typed out by benches/code_pwl.py
-VD0 d0_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd} 1.56e-05 {dvdd} 1.5601e-05 0 1.64e-05 0 1.6401e-05 {dvdd} 1.8e-05 {dvdd} 1.8001e-05 0 1.88e-05 0 1.8801e-05 {dvdd} 2.04e-05 {dvdd} 2.0401e-05 0 2.12e-05 0 2.1201e-05 {dvdd} 2.28e-05 {dvdd} 2.2801e-05 0 2.36e-05 0 2.3601e-05 {dvdd} 2.52e-05 {dvdd} 2.5201e-05 0 2.6e-05 0 2.6001e-05 {dvdd} 2.76e-05 {dvdd} 2.7601e-05 0 2.84e-05 0 2.8401e-05 {dvdd} 3e-05 {dvdd} 3.0001e-05 0 3.08e-05 0 3.0801e-05 {dvdd} 3.24e-05 {dvdd} 3.2401e-05 0 3.32e-05 0 3.3201e-05 {dvdd} 3.48e-05 {dvdd} 3.4801e-05 0 3.56e-05 0 3.5601e-05 {dvdd} 3.72e-05 {dvdd} 3.7201e-05 0 3.8e-05 0 3.8001e-05 {dvdd})
-VD1 d1_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd} 1.56e-05 {dvdd} 1.5601e-05 0 1.64e-05 0 1.6401e-05 {dvdd} 1.8e-05 {dvdd} 1.8001e-05 0 1.88e-05 0 1.8801e-05 {dvdd} 2.04e-05 {dvdd} 2.0401e-05 0 2.12e-05 0 2.1201e-05 {dvdd} 2.28e-05 {dvdd} 2.2801e-05 0 2.36e-05 0 2.3601e-05 {dvdd} 2.52e-05 {dvdd} 2.5201e-05 0 2.6e-05 0 2.6001e-05 {dvdd} 2.76e-05 {dvdd} 2.7601e-05 0 2.84e-05 0 2.8401e-05 {dvdd} 3e-05 {dvdd} 3.0001e-05 0 3.08e-05 0 3.0801e-05 {dvdd} 3.24e-05 {dvdd} 3.2401e-05 0 3.32e-05 0 3.3201e-05 {dvdd} 3.48e-05 {dvdd} 3.4801e-05 0 3.56e-05 0 3.5601e-05 {dvdd} 3.72e-05 {dvdd} 3.7201e-05 0 3.8e-05 0 3.8001e-05 {dvdd})
-VD2 d2_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd} 1.56e-05 {dvdd} 1.5601e-05 0 1.64e-05 0 1.6401e-05 {dvdd} 1.8e-05 {dvdd} 1.8001e-05 0 1.88e-05 0 1.8801e-05 {dvdd} 2.04e-05 {dvdd} 2.0401e-05 0 2.12e-05 0 2.1201e-05 {dvdd} 2.28e-05 {dvdd} 2.2801e-05 0 2.36e-05 0 2.3601e-05 {dvdd} 2.52e-05 {dvdd} 2.5201e-05 0 2.6e-05 0 2.6001e-05 {dvdd} 2.76e-05 {dvdd} 2.7601e-05 0 2.84e-05 0 2.8401e-05 {dvdd} 3e-05 {dvdd} 3.0001e-05 0 3.08e-05 0 3.0801e-05 {dvdd} 3.24e-05 {dvdd} 3.2401e-05 0 3.32e-05 0 3.3201e-05 {dvdd} 3.48e-05 {dvdd} 3.4801e-05 0 3.56e-05 0 3.5601e-05 {dvdd} 3.72e-05 {dvdd} 3.7201e-05 0 3.8e-05 0 3.8001e-05 {dvdd})
-VD3 d3_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd} 1.56e-05 {dvdd} 1.5601e-05 0 1.64e-05 0 1.6401e-05 {dvdd} 1.8e-05 {dvdd} 1.8001e-05 0 1.88e-05 0 1.8801e-05 {dvdd} 2.04e-05 {dvdd} 2.0401e-05 0 2.12e-05 0 2.1201e-05 {dvdd} 2.28e-05 {dvdd} 2.2801e-05 0 2.36e-05 0 2.3601e-05 {dvdd} 2.52e-05 {dvdd} 2.5201e-05 0 2.6e-05 0 2.6001e-05 {dvdd} 2.76e-05 {dvdd} 2.7601e-05 0 2.84e-05 0 2.8401e-05 {dvdd} 3e-05 {dvdd} 3.0001e-05 0 3.08e-05 0 3.0801e-05 {dvdd} 3.24e-05 {dvdd} 3.2401e-05 0 3.32e-05 0 3.3201e-05 {dvdd} 3.48e-05 {dvdd} 3.4801e-05 0 3.56e-05 0 3.5601e-05 {dvdd} 3.72e-05 {dvdd} 3.7201e-05 0 3.8e-05 0 3.8001e-05 {dvdd})
-VD4 d4_src 0 PWL(0 0 3.6e-06 0 3.601e-06 {dvdd} 4.4e-06 {dvdd} 4.401e-06 0 5.2e-06 0 5.201e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 7.6e-06 {dvdd} 7.601e-06 0 8.4e-06 0 8.401e-06 {dvdd} 9.2e-06 {dvdd} 9.201e-06 0 1e-05 0 1.0001e-05 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.24e-05 {dvdd} 1.2401e-05 0 1.32e-05 0 1.3201e-05 {dvdd} 1.4e-05 {dvdd} 1.4001e-05 0 1.48e-05 0 1.4801e-05 {dvdd} 1.56e-05 {dvdd} 1.5601e-05 0 1.64e-05 0 1.6401e-05 {dvdd} 1.72e-05 {dvdd} 1.7201e-05 0 1.8e-05 0 1.8001e-05 {dvdd} 1.88e-05 {dvdd} 1.8801e-05 0 1.96e-05 0 1.9601e-05 {dvdd} 2.04e-05 {dvdd} 2.0401e-05 0 2.12e-05 0 2.1201e-05 {dvdd} 2.2e-05 {dvdd} 2.2001e-05 0 2.28e-05 0 2.2801e-05 {dvdd} 2.36e-05 {dvdd} 2.3601e-05 0 2.44e-05 0 2.4401e-05 {dvdd} 2.52e-05 {dvdd} 2.5201e-05 0 2.6e-05 0 2.6001e-05 {dvdd} 2.68e-05 {dvdd} 2.6801e-05 0 2.76e-05 0 2.7601e-05 {dvdd} 2.84e-05 {dvdd} 2.8401e-05 0 2.92e-05 0 2.9201e-05 {dvdd} 3e-05 {dvdd} 3.0001e-05 0 3.08e-05 0 3.0801e-05 {dvdd} 3.16e-05 {dvdd} 3.1601e-05 0 3.24e-05 0 3.2401e-05 {dvdd} 3.32e-05 {dvdd} 3.3201e-05 0 3.4e-05 0 3.4001e-05 {dvdd} 3.48e-05 {dvdd} 3.4801e-05 0 3.56e-05 0 3.5601e-05 {dvdd} 3.64e-05 {dvdd} 3.6401e-05 0 3.72e-05 0 3.7201e-05 {dvdd} 3.8e-05 {dvdd} 3.8001e-05 0)
-VD5 d5_src 0 PWL(0 0 6e-06 0 6.001e-06 {dvdd} 6.8e-06 {dvdd} 6.801e-06 0 7.6e-06 0 7.601e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.24e-05 {dvdd} 1.2401e-05 0 1.56e-05 0 1.5601e-05 {dvdd} 1.64e-05 {dvdd} 1.6401e-05 0 1.72e-05 0 1.7201e-05 {dvdd} 2.04e-05 {dvdd} 2.0401e-05 0 2.12e-05 0 2.1201e-05 {dvdd} 2.2e-05 {dvdd} 2.2001e-05 0 2.52e-05 0 2.5201e-05 {dvdd} 2.6e-05 {dvdd} 2.6001e-05 0 2.68e-05 0 2.6801e-05 {dvdd} 3e-05 {dvdd} 3.0001e-05 0 3.08e-05 0 3.0801e-05 {dvdd} 3.16e-05 {dvdd} 3.1601e-05 0 3.48e-05 0 3.4801e-05 {dvdd} 3.56e-05 {dvdd} 3.5601e-05 0 3.64e-05 0 3.6401e-05 {dvdd})
-VD6 d6_src 0 PWL(0 0 1.08e-05 0 1.0801e-05 {dvdd} 1.16e-05 {dvdd} 1.1601e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 2.04e-05 {dvdd} 2.0401e-05 0 2.12e-05 0 2.1201e-05 {dvdd} 2.2e-05 {dvdd} 2.2001e-05 0 3e-05 0 3.0001e-05 {dvdd} 3.08e-05 {dvdd} 3.0801e-05 0 3.16e-05 0 3.1601e-05 {dvdd})
-VD7 d7_src 0 PWL(0 0 2.04e-05 0 2.0401e-05 {dvdd} 2.12e-05 {dvdd} 2.1201e-05 0 2.2e-05 0 2.2001e-05 {dvdd})
+.if (part == 1)
+* part 1: code schedule 0:15,3.6e-06:16,4.4e-06:15,5.2e-06:31,6e-06:32,6.8e-06:31,7.6e-06:47,8.4e-06:48,9.2e-06:47,1e-05:63,1.08e-05:64,1.16e-05:63,1.24e-05:79,1.32e-05:80,1.4e-05:79, from part_schedule in benches/glitch.py, typed out by benches/code_pwl.py
+VD0 d0_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD1 d1_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD2 d2_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD3 d3_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD4 d4_src 0 PWL(0 0 3.6e-06 0 3.601e-06 {dvdd} 4.4e-06 {dvdd} 4.401e-06 0 5.2e-06 0 5.201e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 7.6e-06 {dvdd} 7.601e-06 0 8.4e-06 0 8.401e-06 {dvdd} 9.2e-06 {dvdd} 9.201e-06 0 1e-05 0 1.0001e-05 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.24e-05 {dvdd} 1.2401e-05 0 1.32e-05 0 1.3201e-05 {dvdd} 1.4e-05 {dvdd} 1.4001e-05 0)
+VD5 d5_src 0 PWL(0 0 6e-06 0 6.001e-06 {dvdd} 6.8e-06 {dvdd} 6.801e-06 0 7.6e-06 0 7.601e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.24e-05 {dvdd} 1.2401e-05 0)
+VD6 d6_src 0 PWL(0 0 1.08e-05 0 1.0801e-05 {dvdd} 1.16e-05 {dvdd} 1.1601e-05 0 1.24e-05 0 1.2401e-05 {dvdd})
+VD7 d7_src 0 PWL(0 0)
+.elseif (part == 2)
+* part 2: code schedule 0:95,3.6e-06:96,4.4e-06:95,5.2e-06:111,6e-06:112,6.8e-06:111,7.6e-06:127,8.4e-06:128,9.2e-06:127,1e-05:143,1.08e-05:144,1.16e-05:143,1.24e-05:159,1.32e-05:160,1.4e-05:159, from part_schedule in benches/glitch.py, typed out by benches/code_pwl.py
+VD0 d0_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD1 d1_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD2 d2_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD3 d3_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD4 d4_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 5.2e-06 {dvdd} 5.201e-06 0 6e-06 0 6.001e-06 {dvdd} 6.8e-06 {dvdd} 6.801e-06 0 7.6e-06 0 7.601e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1e-05 {dvdd} 1.0001e-05 0 1.08e-05 0 1.0801e-05 {dvdd} 1.16e-05 {dvdd} 1.1601e-05 0 1.24e-05 0 1.2401e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD5 d5_src 0 PWL(0 0 3.6e-06 0 3.601e-06 {dvdd} 4.4e-06 {dvdd} 4.401e-06 0 5.2e-06 0 5.201e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1e-05 {dvdd} 1.0001e-05 0 1.32e-05 0 1.3201e-05 {dvdd} 1.4e-05 {dvdd} 1.4001e-05 0)
+VD6 d6_src 0 PWL(0 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1e-05 {dvdd} 1.0001e-05 0)
+VD7 d7_src 0 PWL(0 0 8.4e-06 0 8.401e-06 {dvdd} 9.2e-06 {dvdd} 9.201e-06 0 1e-05 0 1.0001e-05 {dvdd})
+.else
+* part 3: code schedule 0:175,3.6e-06:176,4.4e-06:175,5.2e-06:191,6e-06:192,6.8e-06:191,7.6e-06:207,8.4e-06:208,9.2e-06:207,1e-05:223,1.08e-05:224,1.16e-05:223,1.24e-05:239,1.32e-05:240,1.4e-05:239, from part_schedule in benches/glitch.py, typed out by benches/code_pwl.py
+VD0 d0_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD1 d1_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD2 d2_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD3 d3_src 0 PWL(0 {dvdd} 3.6e-06 {dvdd} 3.601e-06 0 4.4e-06 0 4.401e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 8.4e-06 {dvdd} 8.401e-06 0 9.2e-06 0 9.201e-06 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.32e-05 {dvdd} 1.3201e-05 0 1.4e-05 0 1.4001e-05 {dvdd})
+VD4 d4_src 0 PWL(0 0 3.6e-06 0 3.601e-06 {dvdd} 4.4e-06 {dvdd} 4.401e-06 0 5.2e-06 0 5.201e-06 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 7.6e-06 {dvdd} 7.601e-06 0 8.4e-06 0 8.401e-06 {dvdd} 9.2e-06 {dvdd} 9.201e-06 0 1e-05 0 1.0001e-05 {dvdd} 1.08e-05 {dvdd} 1.0801e-05 0 1.16e-05 0 1.1601e-05 {dvdd} 1.24e-05 {dvdd} 1.2401e-05 0 1.32e-05 0 1.3201e-05 {dvdd} 1.4e-05 {dvdd} 1.4001e-05 0)
+VD5 d5_src 0 PWL(0 {dvdd} 6e-06 {dvdd} 6.001e-06 0 6.8e-06 0 6.801e-06 {dvdd} 7.6e-06 {dvdd} 7.601e-06 0 1.08e-05 0 1.0801e-05 {dvdd} 1.16e-05 {dvdd} 1.1601e-05 0 1.24e-05 0 1.2401e-05 {dvdd})
+VD6 d6_src 0 PWL(0 0 6e-06 0 6.001e-06 {dvdd} 6.8e-06 {dvdd} 6.801e-06 0 7.6e-06 0 7.601e-06 {dvdd})
+VD7 d7_src 0 PWL(0 {dvdd})
+.endif
 XRD0 d0_src d0 0 rppd w=0.5u l=2u b=0 m=1
 XCWD0 d0 0 cparasitic c=100f
 XRD1 d1_src d1 0 rppd w=0.5u l=2u b=0 m=1
@@ -61,7 +84,7 @@ XCL vout 0 cap_cmim w=115.5u l=115.5u m=1
 * charge injected as the switch opens and the droop up to its closing
 .save v(vout) v(xdut.tg_h) v(xdut.tgb_h)
 .options klu
-.tran 2n 38.8u 0 20n
+.tran 2n 14.8u 0 20n
 
 .control
 set wr_singlescale

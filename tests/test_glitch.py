@@ -155,6 +155,50 @@ class Figures(unittest.TestCase):
         result, _ = self.run_post((CASES / "glitch_garbled.txt").read_text(), schedule)
         self.assertNotEqual(result.returncode, 0)
 
+    def run_part(self, text, part):
+        (self.path / "glitch.txt").write_text(text)
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / "glitch.py"), "--folder", str(self.path),
+                                 "--part", str(part)], capture_output=True, text=True)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        return result, {name: float(value) for name, value in figures.items()}
+
+    def test_parts_cover_every_boundary_once(self):
+        boundaries = [code for part in range(1, glitch.PARTS + 1) for code in glitch.part_boundaries(part)]
+        self.assertEqual(boundaries, list(range(16, 256, 16)))
+        self.assertEqual(glitch.part_schedule(2).split(",")[:4], ["0:95", "3.6e-06:96", "4.4e-06:95", "5.2e-06:111"])
+        self.assertAlmostEqual(glitch.part_end(3), 14.8e-6, delta=1e-12)
+
+    def test_part_known_answer(self):
+        # a dip of 0.3 LSB against 128 to 127 counts in part 2, which holds that boundary, and not in part 1
+        for part, expected in ((2, 0.3), (1, 0.0)):
+            schedule = glitch.part_schedule(part)
+            result, figures = self.run_part(waveform(schedule, glitch.part_end(part), {(128, 127): (0.3, 100e-9)}), part)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(figures["glitch_lsb"], expected, delta=0.005)
+            self.assertAlmostEqual(figures["glitch_fall_lsb"], expected, delta=0.005)
+
+    def test_part_run_of_another_part_fails(self):
+        # the waveform of part 1 read as part 3 steps the same way at the same instants, but at other codes
+        schedule = glitch.part_schedule(1)
+        result, _ = self.run_part(waveform(schedule, glitch.part_end(1)), 3)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("-160 LSB away from code 176", result.stderr)
+
+    def test_wrong_part_fails(self):
+        for part in (0, 4, "two"):
+            result, _ = self.run_part(waveform("0:15,1e-6:16", 2e-6), part)
+            self.assertNotEqual(result.returncode, 0)
+
+    def test_boundaries_of_a_short_schedule(self):
+        schedule = "0:127,1e-06:128,2e-06:127"
+        (self.path / "glitch.txt").write_text(waveform(schedule, 3e-6, {(127, 128): (0.25, 100e-9)}))
+        command = [sys.executable, str(ROOT / "benches" / "glitch.py"), "--folder", str(self.path), "--schedule", schedule]
+        result = subprocess.run(command + ["--boundaries", "128"], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("glitch_lsb = 0.25", result.stdout)
+        for wrong in ([], ["--boundaries", "128,144"], ["--boundaries", "120"], ["--boundaries", "x"]):
+            self.assertNotEqual(subprocess.run(command + wrong, capture_output=True, text=True).returncode, 0)
+
     def test_garbled_schedule_fails(self):
         for text in ("0:15,1e-6", "0:15,1e-6:sixteen", "1e-6:15,2e-6:16", "0:15,2e-6:16,1e-6:15", "0:15,1e-6:256"):
             with self.assertRaises(measure.MeasureError):
