@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes failsafe flow plots midcode300 pdtemp noise clean
+.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes glitch failsafe flow plots midcode300 pdtemp noise clean
 all: xschem core seq layout
 
 # netlist each leaf schematic
@@ -101,6 +101,13 @@ modes: all
 	  --runs supplies_modes:$(CORNERS) modes_fall:typical@avdd_fall=2.1 modes_fall:slow_cold,slow_hot@avdd_fall=1.8 \
 	  modes_fall:fast_hot@avdd_fall=2.4 modes_codes:slow_cold modes_pulse:slow_cold supplies_clock:slow_cold ready_dc:$(CORNERS) \
 	  supplies_ramp:$(CORNERS) supplies_dvdd_absent:$(CORNERS) wake:slow_cold@clk_phase=0,62.5n,125n,187.5n
+
+# the code-step glitch bench at every corner, outside CI, which runs it at its worst corner
+glitch: all
+	$(PYTHON) scripts/crossings.py signoff/pulvid.toml doc/glitch.rst --jobs 8 \
+	  --title "Code-step glitch at every corner" \
+	  --intro "The glitch bench at the four corners, run by make glitch, nominal devices, schematic blocks with the extracted core: single-code steps both ways across each of the 15 row boundaries, in three parts of five boundaries (part=1 to part=3). glitch_lsb is VOUT's largest excursion against the step's direction, impulse_nvs its largest area, hold_min_ns and hold_max_ns the range of the holds from the code edge, injection_lsb the largest step of VOUT as the switch opens and droop_lsb its largest drift through a hold. CI runs the bench at fast_hot, its worst corner." \
+	  --runs glitch:$(CORNERS)@part=1 glitch:$(CORNERS)@part=2 glitch:$(CORNERS)@part=3
 
 # the fail-safe shifters on a 1 ms AVDD ramp and on a loss of DVDD, with mismatch, outside CI
 FAILSAFE_CORNERS := typical,slow_cold,slow_hot,fast_hot,sf_hot,fs_hot

@@ -27,9 +27,9 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l8 lab=VBN}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {empties C1 once VT trips, so it never rests near the trip} 1240 -50 0 0 0.2 0.2 {}
+T {empties C1 once HOLDB is high, so VT never rests near the trip; closed from the end of the chain, not from TRIP, it leaves the trip crossing to the ramp alone} 1240 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l11 lab=VT}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l12 lab=TRIP}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l12 lab=HOLDB}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 lab=LATCH}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l14 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -158,9 +158,18 @@ Hold times in two groups 20 ns apart
    The glitch bench gives holds of 239 and 260 ns at typical and 194 and 216 ns at fast_hot. The capacitor ramps linearly, so the solver takes its largest step of 20 ns there, and the trip starts at the first time point past its threshold.
    The bench reports the range. The oneshot bench times one bit's shifter, the detector and the one-shot with steps of at most 1 ns, and holds the switch open for 258 ns at typical, 310 ns at slow_cold, 326 ns at slow_hot and 214 ns at fast_hot from the code edge at the pin, opening it 2.6 to 4.9 ns after that edge.
 
-Glitch bench over its time budget (open)
-   The glitch bench takes 17 to 21 CPU-minutes a corner (typical, slow_cold, slow_hot, fast_hot), against the 2.5 planned. Each code change costs about 200 time points within 20 ns of its edge, where the shifters' latches, the detector and the decoder switch in steps of 10 to 20 ps, and a time point costs about 70 ms. The 30 measured steps need 14 jumps between boundaries, so the 44 code changes and the wake-up make about 14,000 points whatever the spacing.
-   In a shortened run, trtol=20 saved a third of the points and reltol=3e-4 stopped at the release from power-down, so the bench keeps the project's options.
+Function missed at slow_hot once the hold was in
+   The whole run at 1d77253 gave 1.93 LSB at slow_hot on the function row (limit 1.5). The errors were at the codes reached by the longer steps: 1.93 LSB at 127 (after 64), 1.80 at 63 (after 17), 1.41 at 191 (after 129) and 0.81 at 15 (after 1), and 0.1 LSB or less after each one-code step (function, slow_hot). The bench read VOUT 0.64 us after each step. Through the whole macro the hold keeps the switch open for about 0.33 us at slow_hot, so VOUT had only 0.31 us to follow VFB, and it was still coming down from an overshoot of 2.3 LSB at 0.55 us. A full-scale step settles to 0.5 LSB in 0.92 us at slow_hot with the hold (settle, slow_hot, c06f5d1's tree), within the 2 us of the specification, so the bench read a settling output, not a settled one.
+   The bench now holds a code 1.2 us after a step of more than one code and 0.65 us after a one-code step, and the run ends at 20.1 us in place of 16.25 us. function at slow_hot gives 0.33 LSB (limit 1.5), with the largest error at 239 (signoff sim, slow_hot, c06f5d1's tree). The circuit is unchanged.
+
+Time step too small as the one-shot tripped, again
+   In the copy with the planted fault (the pull-down on the hold-gated enable), the glitch runs at typical and at one other corner stopped with a time step too small at 3.849 us on vrefh, at the end of the first hold, so the fault was not caught (whole run at 1d77253). Once the bench ran in three parts, part 2 at fast_hot stopped the same way in the product's own circuit, at 11.813 us, 213 ns into the hold after 144 to 143 (signoff sim glitch, fast_hot, c06f5d1's tree). In both, VT was at 1.0 V and falling, TRIP at 0.17 to 0.47 V and rising, and HOLDB, the switch gates and VOUT had not moved yet: the time point failed while the latch transistor M3, whose gate was TRIP, began to conduct, so that the ratioed trip inverter crossed its high-gain region inside the latch's loop. vrefh is only the first node of the deck not tied to a source (see "Runs stopped where BGOOD moved"). Copies of the fast_hot deck ran through 11.84 us with the trapezoidal rule, with gmin at 1e-11 or with 20 fF on TRIP, and with reltol at 1e-3 the fault copy stopped at the release of power-down instead.
+   M3 now closes from HOLDB, at the end of the squaring chain, instead of from TRIP. The ramp alone carries VT through the trip inverter's threshold, and the latch closes only once TRIP, HOLD and HOLDB have switched, after which it empties C1 as before, so VT still never rests near the trip. With that change both stopped decks ran through the stopping point (the fault copy to 3.9 us at typical, part 2 to 11.84 us at fast_hot).
+   The fault is now also judged on glitch_midscale, single-code steps across mid-scale alone (127 to 128 and back) at typical, in a run of its own. In the fault copy before the change that run completed in 76 s and gave 203.7 LSB against the step (limit 0.5), and without the fault 0.049 LSB (signoff sim glitch_mid, typical, c06f5d1's tree). The whole glitch bench is not run on the fault copy.
+
+Glitch bench over its time budget
+   The glitch bench took 17 to 21 CPU-minutes a corner (typical, slow_cold, slow_hot, fast_hot) in the whole run at 1d77253, against the 2.5 planned. Each code change costs about 200 time points within 20 ns of its edge, where the shifters' latches, the detector and the decoder switch in steps of 10 to 20 ps. A run of the mid-scale deck (glitch_mid, typical, with rusage) has 11,069 circuit equations, most of them the internal nodes of the kit's MOSFET subcircuits, takes 5.1 Newton iterations a time point with a quarter of the time points rejected, and spends 72 % of its time loading the devices and 20 % factoring. The 30 measured steps need 14 jumps between boundaries, so the 44 code changes and the wake-up make about 14,000 points whatever the spacing.
+   In a shortened run, trtol=20 saved a third of the points and reltol=3e-4 stopped at the release from power-down, so the bench keeps the project's options. It now runs in three parts of five boundaries, each 14.8 us long with its own wake-up, so that no run is long: 4.7 minutes a part at typical, 13.8 CPU-minutes for the three against 12.2 for the whole bench in one run on the same machine, with the same worst figure (0.049 LSB) (signoff sim glitch, typical, c06f5d1's tree).
 
 Benches
 -------

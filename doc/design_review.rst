@@ -183,7 +183,7 @@ The landing that completed the specification was read as a design review, with a
      - CLK was allowed to stop once READY was high, so a BGOOD dip left the switch open until the clock returned.
      - serious
      - READY low with PD low is the clock request, stated in the datasheet and README.
-     - the logic bench's case (CLK stopped after READY, a BGOOD dip, CLK restarted when READY falls, READY back after a full count) in CI; supplies_clock at slow_cold in make modes.
+     - the logic bench's case (CLK stopped after READY, a BGOOD dip, CLK restarted when READY falls, READY back after a full count) in CI; supplies_clock at slow_cold in make modes, with rows of its own (clock_stopped_ready, clock_stopped_error, clock_ready_count, clock_ready_error).
    * - T5
      - Mode changes stopped with a time step too small at slow_cold, and supplies_modes at typical.
      - serious
@@ -236,7 +236,7 @@ Review of the plan beyond the specification
      - Nothing in the plan held a single-code step across a row boundary within 0.5 LSB of its direction.
      - serious
      - A change of any code bit after the shifters fires a one-shot of about 250 ns that opens the output switch with the pull-down off, so the load holds VOUT while VFB settles.
-     - glitch at every corner in CI; oneshot (hold and restart within 150 to 400 ns) at every corner; the planted fault deglitch_pulldown_on_hold fails the glitch row.
+     - glitch (all 15 boundaries both ways, in three runs) at fast_hot, its worst corner, in CI and at every corner in make glitch (doc/glitch.rst); glitch_midscale (127 to 128 and back) at typical in CI; oneshot (hold and restart within 150 to 400 ns) at every corner in CI; the planted fault deglitch_pulldown_on_hold fails glitch_midscale.
    * - P3
      - Dropping cshunt brings back the stops at flop events.
      - serious

@@ -47,7 +47,8 @@ def parse(bench, corner, output):
 
 def run(config, bench, corner, at=None, samples=0):
     print(f"crossings: {bench} at {corner}" + (f", {at}" if at else "") + (f", {samples} samples" if samples else ""), flush=True)
-    out = Path("build/signoff/crossings") / f"{bench}.{corner}"
+    # runs of one bench and corner at other values of a parameter each get a folder of their own
+    out = Path("build/signoff/crossings") / (f"{bench}.{corner}" + (f".{re.sub(r'[^A-Za-z0-9_.-]+', '_', at)}" if at else ""))
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", "1", "--out", str(out)]
     if at:
         command += ["--at", at]

@@ -99,6 +99,18 @@ class Arguments(unittest.TestCase):
         self.assertEqual(figures, {"tpd_rise_ns": "12..13(sigma 0.4)"})
         self.assertIsNone(failure)
 
+    def test_values_of_a_parameter_run_in_folders_of_their_own(self):
+        folders = []
+        with mock.patch.object(crossings.subprocess, "run") as run:
+            run.return_value = mock.Mock(stdout="glitch typical part=1: glitch_lsb=0.05\n", stderr="", returncode=0)
+            for at in (None, "part=1", "part=2"):
+                crossings.run("config.toml", "glitch", "typical", at)
+                command = run.call_args[0][0]
+                folders.append(command[command.index("--out") + 1])
+        self.assertEqual(len(set(folders)), 3)
+        self.assertTrue(folders[0].endswith("glitch.typical"))
+        self.assertTrue(folders[1].endswith("glitch.typical.part_1"))
+
 
 class Table(unittest.TestCase):
     def test_failure_and_figures_both_shown(self):
