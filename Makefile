@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes glitch failsafe flow plots midcode300 pdtemp noise clean
+.PHONY: all xschem core seq layout picture test unit signoff core-rules rules crossings modes glitch ramp failsafe flow plots midcode300 pdtemp noise clean
 all: xschem core seq layout
 
 # netlist each leaf schematic
@@ -109,6 +109,13 @@ glitch: all
 	  --intro "The glitch bench at the four corners, run by make glitch, nominal devices, schematic blocks with the extracted core: single-code steps both ways across each of the 15 row boundaries, in three parts of five boundaries (part=1 to part=3). glitch_lsb is VOUT's largest excursion against the step's direction, impulse_nvs its largest area, hold_min_ns and hold_max_ns the range of the holds from the code edge, injection_lsb the largest step of VOUT as the switch opens and droop_lsb its largest drift through a hold. CI runs the bench at fast_hot, its worst corner." \
 	  --runs glitch:$(CORNERS)@part=1 glitch:$(CORNERS)@part=2 glitch:$(CORNERS)@part=3
 
+# the setpoint ramped by stepping D, for the datasheet, outside CI
+ramp: all
+	$(PYTHON) scripts/crossings.py signoff/pulvid.toml doc/ramp.rst --jobs 4 \
+	  --title "Setpoint ramped by stepping D" \
+	  --intro "The analog section without the sequencer, run by make ramp at the four corners, nominal devices, schematic blocks with the extracted core: D steps up one code every 250 ns from 120 to 136, rests 1 us, and steps down one code every 500 ns to 120. fast_closed_after_us is the time from the first step of the 250 ns ramp to the switch closing again, fast_end_error_lsb VOUT's error at code 136 1.24 us after the last of those steps, and slow_128_error_lsb and slow_121_error_lsb VOUT's error 10 ns before the next step of the 500 ns ramp." \
+	  --runs ramp:$(CORNERS)
+
 # the fail-safe shifters on a 1 ms AVDD ramp and on a loss of DVDD, with mismatch, outside CI
 FAILSAFE_CORNERS := typical,slow_cold,slow_hot,fast_hot,sf_hot,fs_hot
 failsafe: all
@@ -131,7 +138,7 @@ rules:
 RUN ?= build/signoff/pulvid
 PLOT_PYTHON ?= /usr/bin/python3
 plots:
-	$(PLOT_PYTHON) scripts/datasheet_plots.py $(RUN) doc/plots --pdtemp doc/sweeps/pdtemp.csv
+	$(PLOT_PYTHON) scripts/datasheet_plots.py $(RUN) doc/plots --pdtemp doc/sweeps/pdtemp.csv $(if $(RAMP),--ramp $(RAMP))
 
 # longer sweeps outside CI, each into a new run folder, since signoff empties its --out folder
 STAMP := $(shell date +%Y%m%d-%H%M%S)

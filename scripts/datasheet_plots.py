@@ -22,6 +22,10 @@ RISE, FALL, SETTLE_STOP = 5e-6, 9e-6, 13e-6
 SHOWN = 2e-6
 RELEASE, WAKE_STOP = 2e-6, 6.5e-6
 WAKE_CODE = 200
+# mid-scale steps of benches/glitch_mid.sp and the span of benches/ramp.sp, s
+MID_STEPS = ((3.6e-6, 127, 128), (4.4e-6, 128, 127))
+MID_SHOWN = 0.8e-6
+RAMP_START, RAMP_STOP = 3.2e-6, 17.1e-6
 
 SIZE = (6, 3.5)
 DPI = 100
@@ -104,6 +108,36 @@ def wake_traces(path):
         "BGOOD": [1 - level / rail for level, rail in zip(table["xdut.bgood_n"], supply)],
     }
     return [(moment - RELEASE) * 1e6 for moment in time], table["vout"], logic
+
+
+def mid_steps(path):
+    """For each mid-scale step: time from the step in ns, VOUT in LSB above code 127's ideal level, and the
+    switch's NMOS gate as a fraction of its high level."""
+    table = measure.read_waveform(path, ["vout", "xdut.tg_h"])
+    time, vout, gate = table["time"], table["vout"], table["xdut.tg_h"]
+    if time[-1] < MID_STEPS[-1][0] + MID_SHOWN:
+        raise PlotError(f"{path}: the run ends before {MID_STEPS[-1][0] + MID_SHOWN:g} s")
+    lsb, high = (HIGH - LOW) / CODES, max(gate)
+    steps = []
+    for start, _, _ in MID_STEPS:
+        points = [index for index, moment in enumerate(time) if start - 50e-9 <= moment <= start + MID_SHOWN]
+        steps.append(([(time[index] - start) * 1e9 for index in points],
+                      [(vout[index] - LOW) / lsb - 127 for index in points],
+                      [gate[index] / high for index in points]))
+    return steps
+
+
+def ramp_traces(path):
+    """Time in us, the ideal code level and VOUT in LSB above code 120, and the switch's NMOS gate as a
+    fraction of its high level, over the ramp."""
+    table = measure.read_waveform(path, ["vout", "xdut.tg_h"])
+    time, vout, gate = table["time"], table["vout"], table["xdut.tg_h"]
+    if time[-1] < RAMP_STOP * 0.999:
+        raise PlotError(f"{path}: the run ends before {RAMP_STOP:g} s")
+    lsb, high = (HIGH - LOW) / CODES, max(gate)
+    points = [index for index, moment in enumerate(time) if moment >= RAMP_START]
+    return ([time[index] * 1e6 for index in points], [(vout[index] - LOW) / lsb - 120 for index in points],
+            [gate[index] / high for index in points])
 
 
 def read_pdtemp(path):
@@ -211,6 +245,35 @@ def draw_wake(run, out):
     save(plot, out / "wake.png")
 
 
+def draw_glitch(run, out):
+    folder, label = point_folder(run, "glitch_mid", "typical")
+    steps = mid_steps(folder / "glitch.txt")
+    worst = run_figure(run, "glitch_midscale", label)
+    plot, axes = figure(2, 2, sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    for column, ((time, vout, gate), (_, before, after)) in enumerate(zip(steps, MID_STEPS)):
+        axes[0][column].plot(time, vout, color="C0", linewidth=1)
+        axes[0][column].set_title(f"code {before} to {after}", fontsize=8)
+        axes[1][column].plot(time, gate, color="C1", linewidth=1)
+        axes[1][column].set_xlabel("time from the code edge (ns)")
+    axes[0][0].set_ylabel("VOUT - code 127 (LSB)")
+    axes[1][0].set_ylabel("switch")
+    plot.suptitle(f"Single-code steps across mid-scale with the hold, {label}, at most {worst:.3f} LSB against the step",
+                  fontsize=9)
+    save(plot, out / "glitch.png")
+
+
+def draw_ramp(path, out, label):
+    time, vout, gate = ramp_traces(path)
+    plot, (upper, lower) = figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    upper.plot(time, vout, color="C0", linewidth=1)
+    upper.set_ylabel("VOUT - code 120 (LSB)")
+    lower.plot(time, gate, color="C1", linewidth=1)
+    lower.set_ylabel("switch")
+    lower.set_xlabel("time (us)")
+    plot.suptitle(f"D stepped every 250 ns up to 136, then every 500 ns down to 120, {label}", fontsize=9)
+    save(plot, out / "ramp.png")
+
+
 def draw_pdtemp(path, out):
     sweep, supply = read_pdtemp(path)
     plot, axis = figure()
@@ -231,6 +294,8 @@ def main():
     parser.add_argument("run", help="a run's folder, such as build/signoff/pulvid")
     parser.add_argument("out", help="folder for the PNG files")
     parser.add_argument("--pdtemp", default="doc/sweeps/pdtemp.csv", help="power-down current against temperature")
+    parser.add_argument("--ramp", help="ramp.txt of a run of benches/ramp.sp (make ramp), for the ramp plot")
+    parser.add_argument("--ramp-label", default="typical", help="the corner of that run")
     arguments = parser.parse_args()
     out = Path(arguments.out)
     try:
@@ -241,6 +306,9 @@ def main():
         draw_settle(arguments.run, out)
         draw_wake(arguments.run, out)
         draw_pdtemp(arguments.pdtemp, out)
+        draw_glitch(arguments.run, out)
+        if arguments.ramp:
+            draw_ramp(arguments.ramp, out, arguments.ramp_label)
     except (PlotError, measure.MeasureError) as error:
         print(f"error: datasheet_plots: {error}", file=sys.stderr)
         sys.exit(1)

@@ -143,6 +143,47 @@ class PlotData(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             datasheet_plots.wake_traces(CASES / "wake_no_ready.txt")
 
+    def write(self, text):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / "wave.txt"
+        path.write_text(text)
+        return path
+
+    def test_mid_steps(self):
+        # VOUT at code 127 until 3.6 us, at 128 until 4.4 us, then at 127; the gate low for 250 ns after each step
+        rows = []
+        for index in range(5201):
+            moment = index * 1e-9
+            code = 128 if 3.6e-6 <= moment < 4.4e-6 else 127
+            gate = 0.0 if any(0 <= moment - start < 250e-9 for start in (3.6e-6, 4.4e-6)) else 3.3
+            rows.append(f"{moment:.9e} {0.3 + code * LSB:.9e} {gate:.3f}")
+        path = self.write("time v(vout) v(xdut.tg_h)\n" + "\n".join(rows) + "\n")
+        (up_time, up, up_gate), (down_time, down, down_gate) = datasheet_plots.mid_steps(path)
+        self.assertAlmostEqual(up_time[0], -50, delta=1.01)
+        self.assertAlmostEqual(up[0], 0.0, delta=1e-6)
+        def at(times, values, moment):
+            return values[min(range(len(times)), key=lambda index: abs(times[index] - moment))]
+
+        self.assertAlmostEqual(at(up_time, up, 790), 1.0, delta=1e-6)
+        self.assertAlmostEqual(at(down_time, down, 790), 0.0, delta=1e-6)
+        self.assertEqual((at(up_time, up_gate, 100), at(up_time, up_gate, 300)), (0.0, 1.0))
+        self.assertEqual((at(down_time, down_gate, 100), at(down_time, down_gate, 300)), (0.0, 1.0))
+
+    def test_short_mid_run_fails(self):
+        path = self.write("time v(vout) v(xdut.tg_h)\n0 0.8 3.3\n4e-06 0.8 3.3\n")
+        with self.assertRaises(datasheet_plots.PlotError):
+            datasheet_plots.mid_steps(path)
+
+    def test_ramp_traces(self):
+        rows = [f"{index * 1e-8:.9e} {0.3 + (120 + min(16, index // 25)) * LSB:.9e} 3.3" for index in range(1711)]
+        time, vout, gate = datasheet_plots.ramp_traces(self.write("time v(vout) v(xdut.tg_h)\n" + "\n".join(rows) + "\n"))
+        self.assertAlmostEqual(time[0], 3.2, delta=0.011)
+        self.assertAlmostEqual(vout[-1], 16.0, delta=1e-6)
+        self.assertEqual(set(gate), {1.0})
+        with self.assertRaises(datasheet_plots.PlotError):
+            datasheet_plots.ramp_traces(self.write("time v(vout) v(xdut.tg_h)\n0 0.8 3.3\n1e-05 0.8 3.3\n"))
+
     def test_pdtemp(self):
         sweep, supply = datasheet_plots.read_pdtemp(CASES / "pdtemp_known.csv")
         self.assertEqual(supply, 3.6)

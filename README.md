@@ -113,6 +113,39 @@ The `.ci/run` above took 28.1 minutes of wall time on 8 cores. The macro's rows 
 
 The clocked benches (wake, power, function, supplies_modes) take steps of at most 5 ns where the logic switches, and every node carries 0.5 fF of wiring (see the design notes), which makes them the longest. The runs are queued in row order, so the 9.1-minute supplies_modes run, a row of the project's own, starts after the locked rows' runs and sets the end of the macro's rows.
 
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` (the model, logic and flow benches are scripts), named in `signoff/pulvid.toml`. The table gives the block or mode that each measures and the rows that judge it; "worst corner" means that CI runs the bench at the corner named in the row's reason, and the make target named beside it runs every corner.
+
+| Bench | Block or mode | Rows |
+|---|---|---|
+| linearity | the core's switches, string and buffer, selects driven at DC, with mismatch | dnl, inl, inl_stretch |
+| linearity_path | the converter from its code inputs through the decoder, its join to the core, the switches and the buffer, all 256 codes at DC | dnl_path, inl_path (typical) |
+| midcode | the converter at code 128, 30 mismatch samples a corner | midcode_error |
+| settle | the analog section without the sequencer, full-scale steps | settle, settle_fast_cold |
+| glitch | the analog section, single-code steps both ways across the 15 row boundaries, in three runs of five | glitch, glitch_impulse, glitch_droop, glitch_injection (worst corner; make glitch) |
+| glitch_mid | the analog section, 127 to 128 and back | glitch_midscale (typical) |
+| oneshot | one code shifter, the change detector and the one-shot | oneshot_hold, oneshot_restart |
+| wake | the whole macro, wake-up from power-down at code 200 | wake, wake_stretch, wake_ready, wake_mismatch, wake_ready_settled, wake_end_error, wake_fast_cold |
+| function | the whole macro, settled output at 16 codes | function_typical, function |
+| power | the whole macro, power-down and active currents | pd_current, pd_dvdd_leakage, active_current |
+| supplies_modes | the whole macro: DVDD first, a power-down pulse in the count, an AVDD dip and a 1 us AVDD fall | pulse_count, dip_ready, dip_switch, dip_vout, modes_ready_error (worst corner; make modes) |
+| supplies_dvdd_absent | the whole macro with DVDD at 0 V while AVDD ramps | dvdd_absent_pd, dvdd_absent_switch, dvdd_absent_vout, dvdd_absent_current (worst corner; make modes) |
+| supplies_refs | the whole macro with the references up and AVDD and DVDD at 0 V | refs_vrefh_current, refs_vrefl_current |
+| supplies_ramp | the converter on a slow AVDD ramp | ramp_ready_error (slow_cold; make modes) |
+| bias_headroom | the bias's good signal against the input stage's headroom | headroom_trip, headroom_margin |
+| psrr | the converter, AVDD ripple to VOUT at code 128 | psrr_10k, psrr_100k, psrr_1m (reported) |
+| stability | the buffer loop, switch closed at 20 pF and open | stability, stability_fast_cold |
+| startup | the bias start-up | startup |
+| decode | the decoder's 256 patterns at DC | decode_errors |
+| decode_gap | the decoder's break-before-make and delay in transient | decode_gap, decode_delay (worst corner; make crossings) |
+| model | the real-number model against the converter's transistors | model |
+| logic | the sequencer's RTL around the model, in Icarus | logic_bench, logic_reset |
+| flow | the sequencer through the OpenROAD flow | flow_setup, flow_hold, flow_violations |
+| core (`signoff/pulvid_core.toml`) | the extracted core alone, with mismatch | core |
+
+Outside CI, make modes runs modes_codes and modes_pulse (code steps in the count and a power-down pulse while active), modes_fall (AVDD falls), supplies_clock (CLK stopped after READY through a BGOOD dip) and ready_dc (the bias-good trips against the error at code 200), with rows of their own in `signoff/crossings/modes.toml`; make pdtemp runs power_pd, and make noise runs noise.
+
 ## Commands
 
 Build every view from source into `build/` (xschem netlists of the leaf cells, the core netlist and its drawn layout, and the sequencer synthesised onto sg13g2_stdcell):
