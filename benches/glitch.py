@@ -204,10 +204,14 @@ def main():
                     raise MeasureError(f"boundaries {arguments.boundaries!r} are not row boundaries")
             post_glitch(Path(arguments.folder), arguments.schedule, arguments.low, arguments.high, boundaries)
         else:
+            # signoff hands a row's value on as a number, which --at may turn into 2.0
             try:
-                part = int(arguments.part)
+                part = float(arguments.part)
             except ValueError:
                 raise MeasureError(f"part {arguments.part!r} is not a number") from None
+            if not part.is_integer():
+                raise MeasureError(f"part {arguments.part!r} is not a whole number")
+            part = int(part)
             post_glitch(Path(arguments.folder), part_schedule(part), arguments.low, arguments.high, part_boundaries(part))
     except MeasureError as error:
         print(f"error: glitch: {error}", file=sys.stderr)

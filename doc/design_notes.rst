@@ -170,6 +170,7 @@ Time step too small as the one-shot tripped, again
 Glitch bench over its time budget
    The glitch bench took 17 to 21 CPU-minutes a corner (typical, slow_cold, slow_hot, fast_hot) in the whole run at 1d77253, against the 2.5 planned. Each code change costs about 200 time points within 20 ns of its edge, where the shifters' latches, the detector and the decoder switch in steps of 10 to 20 ps. A run of the mid-scale deck (glitch_mid, typical, with rusage) has 11,069 circuit equations, most of them the internal nodes of the kit's MOSFET subcircuits, takes 5.1 Newton iterations a time point with a quarter of the time points rejected, and spends 72 % of its time loading the devices and 20 % factoring. The 30 measured steps need 14 jumps between boundaries, so the 44 code changes and the wake-up make about 14,000 points whatever the spacing.
    In a shortened run, trtol=20 saved a third of the points and reltol=3e-4 stopped at the release from power-down, so the bench keeps the project's options. It now runs in three parts of five boundaries, each 14.8 us long with its own wake-up, so that no run is long: 4.7 minutes a part at typical, 13.8 CPU-minutes for the three against 12.2 for the whole bench in one run on the same machine, with the same worst figure (0.049 LSB) (signoff sim glitch, typical, c06f5d1's tree).
+   At every corner the bench would still cost about 60 CPU-minutes of CI's 160. Over the four corners the worst step was 0.063 LSB at fast_hot, against 0.042 to 0.049 LSB elsewhere (signoff sim glitch, c06f5d1's tree), so CI runs it at fast_hot, and make glitch runs it at every corner and writes doc/glitch.rst, as make modes does for the supplies benches.
 
 Benches
 -------

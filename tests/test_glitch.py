@@ -170,9 +170,9 @@ class Figures(unittest.TestCase):
 
     def test_part_known_answer(self):
         # a dip of 0.3 LSB against 128 to 127 counts in part 2, which holds that boundary, and not in part 1
-        for part, expected in ((2, 0.3), (1, 0.0)):
-            schedule = glitch.part_schedule(part)
-            result, figures = self.run_part(waveform(schedule, glitch.part_end(part), {(128, 127): (0.3, 100e-9)}), part)
+        for part, expected in ((2, 0.3), (1, 0.0), ("2.0", 0.3)):
+            schedule = glitch.part_schedule(int(float(part)))
+            result, figures = self.run_part(waveform(schedule, glitch.part_end(int(float(part))), {(128, 127): (0.3, 100e-9)}), part)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertAlmostEqual(figures["glitch_lsb"], expected, delta=0.005)
             self.assertAlmostEqual(figures["glitch_fall_lsb"], expected, delta=0.005)
@@ -185,7 +185,7 @@ class Figures(unittest.TestCase):
         self.assertIn("-160 LSB away from code 176", result.stderr)
 
     def test_wrong_part_fails(self):
-        for part in (0, 4, "two"):
+        for part in (0, 4, "two", "1.5"):
             result, _ = self.run_part(waveform("0:15,1e-6:16", 2e-6), part)
             self.assertNotEqual(result.returncode, 0)
 

@@ -166,7 +166,7 @@ Run the tests: the measurement tests, the drawn core's rule and gradient figures
 make test
 ```
 
-Outside CI, `make crossings` runs each block's shortest bench and the macro's settle, wake and linearity benches at the crossings of the specification's ranges and writes `doc/crossings.rst`, `make modes` runs the supplies benches at every corner and the wake-up at four clock phases and writes `doc/modes.rst`, `make midcode300`, `make pdtemp` and `make noise` write the longer sweeps into `doc/sweeps/`, `make plots RUN=build/signoff/pulvid` draws the datasheet's plots from a run, `make flow` takes the sequencer through the OpenROAD flow into `build/flow`, `make picture` draws `doc/pulvid_core.png`, and `make rules GDS=... CELL=...` measures LU.b and the wide-metal spacing of a layout.
+Outside CI, `make crossings` runs each block's shortest bench and the macro's settle, wake and linearity benches at the crossings of the specification's ranges and writes `doc/crossings.rst`, `make modes` runs the supplies benches at every corner and the wake-up at four clock phases and writes `doc/modes.rst`, `make glitch` runs the glitch bench at every corner and writes `doc/glitch.rst`, `make ramp` runs the setpoint ramp of the datasheet at every corner and writes `doc/ramp.rst`, `make midcode300`, `make pdtemp` and `make noise` write the longer sweeps into `doc/sweeps/`, `make plots RUN=build/signoff/pulvid RAMP=build/signoff/crossings/ramp.typical/spec/ramp/typical/ramp.txt` draws the datasheet's plots from a run and a make ramp run, `make flow` takes the sequencer through the OpenROAD flow into `build/flow`, `make picture` draws `doc/pulvid_core.png`, and `make rules GDS=... CELL=...` measures LU.b and the wide-metal spacing of a layout.
 
 ## Using the model
 
