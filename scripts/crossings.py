@@ -94,8 +94,9 @@ def main():
         except RecordError as error:
             sys.exit(f"crossings: {error}")
     failed = [f"{bench} at {corner}" for bench, corner, _, _, failure in records if failure]
+    # a reported row without a limit is "measured", which no run can miss
     missed = [f"{bench} at {corner}: {row}" for bench, corner, _, rows, _ in records
-              for row, status, _ in rows if not status.startswith("met")]
+              for row, status, _ in rows if not status.startswith(("met", "measured"))]
     text = [arguments.title, "=" * len(arguments.title), ""]
     if arguments.intro:
         text += [arguments.intro, ""]

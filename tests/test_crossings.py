@@ -1,6 +1,7 @@
 """Tests of the crossings record"""
 
 import sys
+import tempfile
 import unittest
 from unittest import mock
 from pathlib import Path
@@ -110,6 +111,18 @@ class Arguments(unittest.TestCase):
         self.assertEqual(len(set(folders)), 3)
         self.assertTrue(folders[0].endswith("glitch.typical"))
         self.assertTrue(folders[1].endswith("glitch.typical.part_1"))
+
+    def test_reported_rows_are_not_missed(self):
+        rows = [("glitch", "met on the schematic", ""), ("glitch_impulse", "measured on the schematic", ""),
+                ("glitch_droop", "not measured", ""), ("glitch_midscale", "missed on the schematic", "")]
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder) / "out.rst"
+            argv = ["crossings.py", "config.toml", str(out), "--title", "x", "--runs", "glitch:typical"]
+            with mock.patch.object(sys, "argv", argv), \
+                    mock.patch.object(crossings, "run", return_value=("glitch", "typical", {"glitch_lsb": "0.05"}, rows, None)):
+                crossings.main()
+            text = out.read_text()
+        self.assertIn("Rows missed: glitch at typical: glitch_droop; glitch at typical: glitch_midscale.", text)
 
 
 class Table(unittest.TestCase):
