@@ -107,8 +107,8 @@ C {sg13g2_pr/cap_cpara.sym} 0 1420 0 0 {name=C2 model=cparasitic C=5f spiceprefi
 T {HOLDB wire, estimate} 40 1370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1390 0 0 {name=l59 lab=HOLDB}
 C {devices/lab_pin.sym} 0 1450 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1420 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-T {TRIP wire, estimate} 440 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1420 0 0 {name=C3 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+T {19 fF on TRIP, wire included: the trip edge takes about 10 ns, and runs stopped at the trip with 5 fF (design notes)} 440 1370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 1390 0 0 {name=l61 lab=TRIP}
 C {devices/lab_pin.sym} 400 1450 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 1420 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}

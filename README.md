@@ -84,6 +84,10 @@ The figures below come from the whole sign-off run of both configurations on a c
 | BGOOD rises above the AVDD at which a code-255 input stage has its tail current | at least 0 V | 0.094488 V | slow_cold | met on the schematic |
 | \|DNL\| over all codes of the extracted core | at most 0.5 LSB | 0.018189 LSB | slow_hot sample 4 | met |
 
+### Simulator options
+
+Every simulation runs with the gear method, reltol 1e-4 and 0.5 fF from every node to ground (ngspice cshunt), set once in `signoff/pulvid.toml`. No node has a shunt resistance (rshunt is not set): the nodes that float in power-down are held by clamps in the circuit, so the power-down figures carry no simulator current. cshunt stays until the sequencer is simulated from its extracted layout, because the kit's standard-cell netlists have no inner-node capacitance and clocked runs stopped at flop events without it. On the drawn core it adds 26 % to a string tap's extracted wiring (1.9 fF), 2.4 % to a column line's (21.1 fF) and 2.2 % to TAP's (22.6 fF), which moves a tap's time constant by under 20 ps and the charge of a row-boundary step by about 2 % (design notes, "Node capacitance on the drawn core").
+
 ### Run time
 
 The `.ci/run` above took 28.1 minutes of wall time on 8 cores. The macro's rows took 21.6 minutes (about 169 CPU-minutes) and its four faults 6.2 minutes, and the build, the unit tests and the core's configuration (DRC, LVS, extraction and the core bench, which ran beside the macro) the rest. The table gives each bench's runs, taken from the start and end times of each run, each ngspice run on one thread.
