@@ -164,7 +164,8 @@ Function missed at slow_hot once the hold was in
 
 Time step too small as the one-shot tripped, again
    In the copy with the planted fault (the pull-down on the hold-gated enable), the glitch runs at typical and at one other corner stopped with a time step too small at 3.849 us on vrefh, at the end of the first hold, so the fault was not caught (whole run at 1d77253). Once the bench ran in three parts, part 2 at fast_hot stopped the same way in the product's own circuit, at 11.813 us, 213 ns into the hold after 144 to 143 (signoff sim glitch, fast_hot, c06f5d1's tree). In both, VT was at 1.0 V and falling, TRIP at 0.17 to 0.47 V and rising, and HOLDB, the switch gates and VOUT had not moved yet: the time point failed while the latch transistor M3, whose gate was TRIP, began to conduct, so that the ratioed trip inverter crossed its high-gain region inside the latch's loop. vrefh is only the first node of the deck not tied to a source (see "Runs stopped where BGOOD moved"). Copies of the fast_hot deck ran through 11.84 us with the trapezoidal rule, with gmin at 1e-11 or with 20 fF on TRIP, and with reltol at 1e-3 the fault copy stopped at the release of power-down instead.
-   M3 now closes from HOLDB, at the end of the squaring chain, instead of from TRIP. The ramp alone carries VT through the trip inverter's threshold, and the latch closes only once TRIP, HOLD and HOLDB have switched, after which it empties C1 as before, so VT still never rests near the trip. With that change both stopped decks ran through the stopping point (the fault copy to 3.9 us at typical, part 2 to 11.84 us at fast_hot).
+   M3 now closes from HOLDB, at the end of the squaring chain, instead of from TRIP. The ramp alone carries VT through the trip inverter's threshold, and the latch closes only once TRIP, HOLD and HOLDB have switched, after which it empties C1 as before, so VT still never rests near the trip. With that change both stopped decks ran through the stopping point (the fault copy to 3.9 us at typical, part 2 to 11.84 us at fast_hot), and make glitch ran all twelve runs to their ends, but the function bench at slow_cold then stopped at 16.711 us, 311 ns after the step from 200 to 239, again at the trip: TRIP rose from 0.49 to 0.77 V in the last accepted step of 1.7 ns, HOLD had just begun to fall and HOLDB had not moved (signoff sim function, slow_cold, 87ce6f4's tree). The same deck stopped at the same instant with 100 Newton iterations a time point in place of 10 (itl4), so the time point did not fail for want of iterations.
+   A trial of a Schmitt trigger in place of the trip inverter, which snaps TRIP in 1 to 2 ns, made the stops more frequent: a stress deck of the shifter, the detector and the one-shot with 120 code edges at uneven spacings (benches/oneshot_stress.sp, typed out by benches/oneshot_stress.py, its largest step edited for each trial) stopped at the trip in three and five of eight runs for two sizings (four corners, largest steps of 20 and 5 ns), against two of eight for the first cut and none for the latch from HOLDB. TRIP now carries 19 fF, a MIM capacitor that includes its wire, in place of the 5 fF estimate, which takes its edge from about 8 to about 10 ns at typical and moves the hold by under 2 ns (oneshot: 219 to 332 ns over the corners). The stopped function deck at slow_cold then ran to its end, and the stress deck completed all sixteen runs at largest steps of 20, 10, 5 and 2 ns, as it did with the 5 fF estimate (signoff sim oneshot_stress at the four corners gives the last close at 55.78 to 55.89 us, after the 120th edge). The stops depend on the exact sequence of time steps (the same deck ran through when only its end time or its saved nodes changed), so each of these is evidence of fewer hard points, not a proof; the whole CI run is the check.
    The fault is now also judged on glitch_midscale, single-code steps across mid-scale alone (127 to 128 and back) at typical, in a run of its own. In the fault copy before the change that run completed in 76 s and gave 203.7 LSB against the step (limit 0.5), and without the fault 0.049 LSB (signoff sim glitch_mid, typical, c06f5d1's tree). The whole glitch bench is not run on the fault copy.
 
 Glitch bench over its time budget

@@ -130,6 +130,7 @@ Each bench is a plain ngspice deck in `benches/` (the model, logic and flow benc
 | glitch | the analog section, single-code steps both ways across the 15 row boundaries, in three runs of five | glitch, glitch_impulse, glitch_droop, glitch_injection (worst corner; make glitch) |
 | glitch_mid | the analog section, 127 to 128 and back | glitch_midscale (typical) |
 | oneshot | one code shifter, the change detector and the one-shot | oneshot_hold, oneshot_restart |
+| oneshot_stress | the same through 120 code edges at uneven spacings, typed out by `benches/oneshot_stress.py` | none; every hold must end (outside CI) |
 | wake | the whole macro, wake-up from power-down at code 200 | wake, wake_stretch, wake_ready, wake_mismatch, wake_ready_settled, wake_end_error, wake_fast_cold |
 | function | the whole macro, settled output at 16 codes | function_typical, function |
 | power | the whole macro, power-down and active currents | pd_current, pd_dvdd_leakage, active_current |
