@@ -16,7 +16,10 @@ Connecting the macro
 --------------------
 
 Supply the analog blocks from AVDD (3.0 to 3.6 V) and the code, PD and CLK pins from DVDD (1.08 to 1.32 V), with VSS common to both.
-The supplies may come up in either order. While DVDD is absent, fail-safe level shifters hold the macro in power-down with the output switch open, so VOUT stays at VSS and AVDD draws no more than the power-down current.
+AVDD, DVDD and the references may come up and go down in any order.
+While DVDD is absent, fail-safe level shifters hold the macro in power-down with the output switch open, so VOUT stays at VSS and AVDD draws no more than the power-down current (the DVDD-absent rows).
+While AVDD is absent the references may be up: both cut switches at the ends of the string are NMOS, so no junction at VREFH or VREFL conducts into AVDD, and with AVDD and DVDD at 0 V each reference pin draws at most @REFS@ (the reference-current rows, at most 1 uA, at every corner).
+The macro wakes only with AVDD and DVDD within their ranges and PD low; see `Wake-up`_ for READY while AVDD falls.
 
 Drive VREFH and VREFL from low-impedance references.
 The benches feed each pin through about 54 ohm with 5 pF at the pin, and every figure below holds for that source.
@@ -167,6 +170,10 @@ The five mismatch samples at slow_cold woke within 2.764 to 2.802 us, with READY
 .. image:: plots/wake.png
 
 PD asserted or BGOOD falling (for example when AVDD dips below the bias-good level) opens the switch and drops READY at once, and the next wake-up runs the whole sequence again.
+READY is not valid through a fast fall of AVDD.
+BGOOD falls only when AVDD is already 2.49 to 2.61 V (make modes, ready_dc), where the error at code 200 has grown to 0.41 to 0.48 LSB, and VOUT lags a falling AVDD by about 2.4 LSB for each V/us.
+On a fall of AVDD by 1.8 V in 1 us while READY is high, READY stays high for about 0.4 us while VOUT goes @FALL@ below code 200 (make modes, modes_fall, doc/modes.rst).
+No rate of fall keeps READY within 0.5 LSB at slow_cold or slow_hot, and at typical and fast_hot only falls slower than about 0.01 V/us do, so a chip that must know when VOUT leaves its code on a brown-out needs its own supervisor of AVDD; the row that asks for READY to stay valid stands open in signoff/pending (modes_ready_error).
 A 300 ns power-down pulse during the count restarts the count, and an AVDD dip to 1.2 V while active holds VOUT at VSS with READY low until AVDD returns; these cases are rows of the table below.
 
 Specification
@@ -227,6 +234,34 @@ The settle bench integrates each pin's current over the step against its level b
 The ranges cover the four corners and fast_hot at -40 C; the largest peaks are fast and cold.
 The decoder breaks before it makes, so no step ever connects two taps: the least gap between one select opening and another of its group closing is 6.35 ns (decode_gap row, typical), over full-scale and mid-scale steps, skewed code bits and the release from power-down.
 
+Code steps and the hold
+-----------------------
+
+.. image:: plots/glitch.png
+
+A change of any code bit, seen after the code level shifters, opens the output switch for a hold with the pull-down off, so the 20 pF load holds VOUT while the column lines recharge to the new row's taps and VFB settles behind the switch.
+The switch opens 2.7 to 5.1 ns after the code edge at the pin, before the new selects close, and stays open 219 ns at fast_hot, 262 ns at typical, 314 ns at slow_cold and 332 ns at slow_hot (oneshot row); a further code change within a hold starts it again.
+Over single-code steps both ways across each of the 15 row boundaries, VOUT moves against the step's direction by at most 0.049 LSB at typical, 0.044 LSB at slow_cold and slow_hot and 0.063 LSB at fast_hot (glitch row, make glitch, doc/glitch.rst), where the limit of the project's own row is 0.5 LSB.
+Almost all of that is the charge that the switch puts onto VOUT as it opens, up to 0.059 LSB at fast_hot, which is positive and so counts only on falling steps; VOUT droops by at most 0.0004 LSB through a hold, and the largest glitch impulse is 0.057 nV s (slow_hot).
+Without the hold the same steps moved VOUT 0.6 to 1.9 LSB against their direction (design notes).
+The plot shows VOUT and the switch's NMOS gate through the steps from 127 to 128 and back at typical, from the glitch_mid bench of this datasheet's run.
+
+The hold delays every code change: a full-scale step settles within 0.5 LSB about one hold later than it would without it (settle row), and a regulator that follows its setpoint sees VOUT start to move 0.22 to 0.33 us after the code edge.
+
+Ramping the setpoint
+--------------------
+
+.. image:: plots/ramp.png
+
+The macro has no ramp generator: the chip ramps the setpoint by stepping D, one code at a time.
+VOUT follows each code only when D rests longer than a hold and a one-code settling, so step D at most once every 500 ns, one code every second cycle of a 4 MHz clock, or 7.8 mV/us; stepped down every 500 ns, VOUT was within 0.17 LSB of each code 10 ns before the next step at every corner (make ramp, doc/ramp.rst).
+Stepping one code every cycle of a 4 MHz clock (250 ns, 15.6 mV/us) starts each hold again before it ends at typical, slow_cold and slow_hot, so the switch stays open and the load holds VOUT at its first code until D rests, and VOUT then takes the whole ramp as one step: from 120 to 136 the switch stayed open 4.0 to 4.1 us from the first step and VOUT was within 0.11 LSB of 136 1.24 us after the last. At fast_hot the hold (219 ns) is shorter than the cycle and VOUT follows with a delay.
+
+Supply rejection
+----------------
+
+@PSRR@
+
 Power
 -----
 
@@ -258,7 +293,7 @@ Power
      - 829.3 nA
 
 The specification limits the power-down current of AVDD and the references to 200 nA at 3.6 V and 125 C, and reports the DVDD leakage; the DVDD figure is the leakage of the level shifters' DVDD side and the sequencer's kit cells.
-Every power-down figure includes about 9.4 nA that the simulator's 1 Tohm node shunts add at 3.6 V (about 8.6 nA at 3.3 V), which the circuit does not draw: with 10 Tohm shunts, fast_hot at 125 C gives 39.7 nA and typical at -40 C 1.1 nA (doc/sweeps/pdtemp.rst and the design notes).
+No node carries a simulator shunt to ground (rshunt is not set); the nodes that float in power-down are held by clamps in the circuit, so the power-down figures are the circuit's own.
 The plot shows the power-down current against temperature from ``make pdtemp``, at typical and fast_hot, 3.6 V, read from operating points of the macro in power-down.
 
 Output noise
@@ -357,9 +392,21 @@ Longer runs are make targets whose results are committed beside this datasheet.
      - 116 runs, none failed and no row missed
      - doc/crossings.rst
    * - ``make modes``
-     - the supplies benches at the four corners and the wake-up at four CLK phases at slow_cold
-     - 13 runs; supplies_modes at typical stopped with a time step too small 94 ns after the power-down pulse, so its five rows have no figure there; every other run met its rows
+     - the supplies benches at the four corners, the 1 us AVDD fall at every corner, code steps in the count, a power-down pulse while active and CLK stopped after READY through a BGOOD dip at slow_cold, the bias-good trips at DC and the wake-up at four CLK phases at slow_cold
+     - @MODES@
      - doc/modes.rst
+   * - ``make glitch``
+     - the glitch bench at the four corners, in three runs of five row boundaries each
+     - 12 runs, none failed; at most 0.063 LSB against the step (fast_hot)
+     - doc/glitch.rst
+   * - ``make ramp``
+     - D stepped every 250 ns and every 500 ns at the four corners
+     - @RAMP@
+     - doc/ramp.rst
+   * - ``make failsafe``
+     - the PD and SWEN shifter on a DC sweep, a 1 ms AVDD ramp and a loss of DVDD, five samples at the four corners and sf and fs hot
+     - no run failed and no row missed
+     - doc/failsafe.rst
    * - ``make midcode300``
      - the mid-code error at typical over 300 mismatch samples
      - 3 sigma about the mean within -3.196 and +2.536 mV, none beyond 6 mV
@@ -373,5 +420,4 @@ Longer runs are make targets whose results are committed beside this datasheet.
      - 105.9 uV rms, 10 Hz to 10 MHz
      - doc/sweeps/noise.rst
 
-The stopped supplies run at typical stays open in signoff/pending; the same rows are met at slow_cold in CI and at slow_hot and fast_hot in make modes.
-The crossings, modes, mid-code and power-down records were made by the circuit of this datasheet's run; the crossings and modes records predate the model, logic and flow rows, which do not change the circuit.
+The glitch, ramp and modes records were made by the circuit of this datasheet's run. The crossings, mid-code and noise records predate the one-shot, the NMOS-only cut switches and the power-down clamps, and the power-down sweep predates the one-shot's latch from HOLDB and the 19 fF on its TRIP node; none of them was made again. The fail-safe record runs the PD and SWEN shifter alone, which none of these changes touched.

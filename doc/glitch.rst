@@ -12,53 +12,53 @@ The glitch bench at the four corners, run by make glitch, nominal devices, schem
      - Rows
    * - glitch
      - typical
-     - part=1.0: glitch_lsb = 0.048139, part=1.0: glitch_rise_lsb = 0.025463, part=1.0: glitch_fall_lsb = 0.048139, part=1.0: impulse_nvs = 0.034574, part=1.0: hold_min_ns = 244.96, part=1.0: hold_max_ns = 262.25, part=1.0: injection_lsb = 0.037204, part=1.0: droop_lsb = 2.8682e-06, part=1.0: step_error_lsb = 0.010423
+     - part=1.0: glitch_lsb = 0.048464, part=1.0: glitch_rise_lsb = 0.02545, part=1.0: glitch_fall_lsb = 0.048464, part=1.0: impulse_nvs = 0.037241, part=1.0: hold_min_ns = 263.22, part=1.0: hold_max_ns = 263.8, part=1.0: injection_lsb = 0.037439, part=1.0: droop_lsb = 2.8862e-06, part=1.0: step_error_lsb = 0.010475
      - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - slow_cold
-     - part=1.0: the post of bench glitch exited with 1: error: glitch: part '1.0' is not a number; see build/signoff/crossings/glitch.slow_cold.part_1/spec/glitch/slow_cold_part_1.0/post.log
-     - glitch not measured; glitch_impulse not measured; glitch_droop not measured; glitch_injection not measured
+     - part=1.0: glitch_lsb = 0.043331, part=1.0: glitch_rise_lsb = 0.020107, part=1.0: glitch_fall_lsb = 0.043331, part=1.0: impulse_nvs = 0.04273, part=1.0: hold_min_ns = 316.93, part=1.0: hold_max_ns = 317.54, part=1.0: injection_lsb = 0.037445, part=1.0: droop_lsb = 8.3204e-07, part=1.0: step_error_lsb = 0.065871
+     - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - slow_hot
-     - part=1.0: glitch_lsb = 0.039014, part=1.0: glitch_rise_lsb = 0.023377, part=1.0: glitch_fall_lsb = 0.039014, part=1.0: impulse_nvs = 0.039282, part=1.0: hold_min_ns = 309.35, part=1.0: hold_max_ns = 331.31, part=1.0: injection_lsb = 0.030919, part=1.0: droop_lsb = 0.00017518, part=1.0: step_error_lsb = 0.11072
+     - part=1.0: glitch_lsb = 0.039492, part=1.0: glitch_rise_lsb = 0.025367, part=1.0: glitch_fall_lsb = 0.039492, part=1.0: impulse_nvs = 0.040268, part=1.0: hold_min_ns = 333.08, part=1.0: hold_max_ns = 334.05, part=1.0: injection_lsb = 0.03113, part=1.0: droop_lsb = 0.00018871, part=1.0: step_error_lsb = 0.11767
      - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - fast_hot
-     - part=1.0: glitch_lsb = 0.055671, part=1.0: glitch_rise_lsb = 0.028256, part=1.0: glitch_fall_lsb = 0.055671, part=1.0: impulse_nvs = 0.031982, part=1.0: hold_min_ns = 198.51, part=1.0: hold_max_ns = 219.43, part=1.0: injection_lsb = 0.037864, part=1.0: droop_lsb = 0.00037681, part=1.0: step_error_lsb = 0.0057897
+     - part=1.0: glitch_lsb = 0.055667, part=1.0: glitch_rise_lsb = 0.033039, part=1.0: glitch_fall_lsb = 0.055667, part=1.0: impulse_nvs = 0.032254, part=1.0: hold_min_ns = 220.11, part=1.0: hold_max_ns = 220.76, part=1.0: injection_lsb = 0.037974, part=1.0: droop_lsb = 0.00038142, part=1.0: step_error_lsb = 0.0057728
      - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - typical
-     - part=2.0: glitch_lsb = 0.048715, part=2.0: glitch_rise_lsb = 0.019471, part=2.0: glitch_fall_lsb = 0.048715, part=2.0: impulse_nvs = 0.043175, part=2.0: hold_min_ns = 243.93, part=2.0: hold_max_ns = 262.02, part=2.0: injection_lsb = 0.042951, part=2.0: droop_lsb = 1.4837e-06, part=2.0: step_error_lsb = 0.015272
+     - part=2.0: glitch_lsb = 0.049063, part=2.0: glitch_rise_lsb = 0.019529, part=2.0: glitch_fall_lsb = 0.049063, part=2.0: impulse_nvs = 0.043425, part=2.0: hold_min_ns = 263.31, part=2.0: hold_max_ns = 263.93, part=2.0: injection_lsb = 0.043174, part=2.0: droop_lsb = 1.4909e-06, part=2.0: step_error_lsb = 0.015883
      - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - slow_cold
-     - part=2.0: glitch_lsb = 0.043316, part=2.0: glitch_rise_lsb = 0.0063853, part=2.0: glitch_fall_lsb = 0.043316, part=2.0: impulse_nvs = 0.048111, part=2.0: hold_min_ns = 294.28, part=2.0: hold_max_ns = 315.1, part=2.0: injection_lsb = 0.041536, part=2.0: droop_lsb = 8.1729e-07, part=2.0: step_error_lsb = 0.094259
+     - part=2.0: glitch_lsb = 0.043852, part=2.0: glitch_rise_lsb = 0.014826, part=2.0: glitch_fall_lsb = 0.043852, part=2.0: impulse_nvs = 0.048345, part=2.0: hold_min_ns = 317, part=2.0: hold_max_ns = 317.66, part=2.0: injection_lsb = 0.041263, part=2.0: droop_lsb = 7.821e-07, part=2.0: step_error_lsb = 0.094539
      - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - slow_hot
-     - part=2.0: glitch_lsb = 0.039458, part=2.0: glitch_rise_lsb = 0.019376, part=2.0: glitch_fall_lsb = 0.039458, part=2.0: impulse_nvs = 0.043325, part=2.0: hold_min_ns = 309.18, part=2.0: hold_max_ns = 331.31, part=2.0: injection_lsb = 0.034976, part=2.0: droop_lsb = 0.00016722, part=2.0: step_error_lsb = 0.19684
+     - part=2.0: glitch_lsb = 0.039646, part=2.0: glitch_rise_lsb = 0.023412, part=2.0: glitch_fall_lsb = 0.039646, part=2.0: impulse_nvs = 0.04525, part=2.0: hold_min_ns = 333.2, part=2.0: hold_max_ns = 334.25, part=2.0: injection_lsb = 0.035008, part=2.0: droop_lsb = 0.00016857, part=2.0: step_error_lsb = 0.20207
      - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - fast_hot
-     - part=2.0: the post of bench glitch exited with 1: error: glitch: part '2.0' is not a number; see build/signoff/crossings/glitch.fast_hot.part_2/spec/glitch/fast_hot_part_2.0/post.log
-     - glitch not measured; glitch_impulse not measured; glitch_droop not measured; glitch_injection not measured
+     - part=2.0: glitch_lsb = 0.056081, part=2.0: glitch_rise_lsb = 0.026665, part=2.0: glitch_fall_lsb = 0.056081, part=2.0: impulse_nvs = 0.038799, part=2.0: hold_min_ns = 220.24, part=2.0: hold_max_ns = 220.91, part=2.0: injection_lsb = 0.045404, part=2.0: droop_lsb = 0.00021057, part=2.0: step_error_lsb = 0.006648
+     - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - typical
-     - part=3.0: glitch_lsb = 0.048451, part=3.0: glitch_rise_lsb = 0.010287, part=3.0: glitch_fall_lsb = 0.048451, part=3.0: impulse_nvs = 0.045493, part=3.0: hold_min_ns = 243.74, part=3.0: hold_max_ns = 262.01, part=3.0: injection_lsb = 0.047712, part=3.0: droop_lsb = 9.9694e-07, part=3.0: step_error_lsb = 0.015734
+     - part=3.0: glitch_lsb = 0.048461, part=3.0: glitch_rise_lsb = 0.014765, part=3.0: glitch_fall_lsb = 0.048461, part=3.0: impulse_nvs = 0.047752, part=3.0: hold_min_ns = 263.44, part=3.0: hold_max_ns = 264.06, part=3.0: injection_lsb = 0.047605, part=3.0: droop_lsb = 9.7629e-07, part=3.0: step_error_lsb = 0.016083
      - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - slow_cold
-     - part=3.0: glitch_lsb = 0.04161, part=3.0: glitch_rise_lsb = 0.0053445, part=3.0: glitch_fall_lsb = 0.04161, part=3.0: impulse_nvs = 0.049455, part=3.0: hold_min_ns = 293.73, part=3.0: hold_max_ns = 315.75, part=3.0: injection_lsb = 0.042655, part=3.0: droop_lsb = 7.7769e-07, part=3.0: step_error_lsb = 0.045775
+     - part=3.0: glitch_lsb = 0.04231, part=3.0: glitch_rise_lsb = 0.010261, part=3.0: glitch_fall_lsb = 0.04231, part=3.0: impulse_nvs = 0.051122, part=3.0: hold_min_ns = 317.13, part=3.0: hold_max_ns = 317.81, part=3.0: injection_lsb = 0.042042, part=3.0: droop_lsb = 7.4464e-07, part=3.0: step_error_lsb = 0.046513
      - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - slow_hot
-     - part=3.0: glitch_lsb = 0.043997, part=3.0: glitch_rise_lsb = 0.025615, part=3.0: glitch_fall_lsb = 0.043997, part=3.0: impulse_nvs = 0.053049, part=3.0: hold_min_ns = 309.79, part=3.0: hold_max_ns = 331, part=3.0: injection_lsb = 0.043873, part=3.0: droop_lsb = 0.00014711, part=3.0: step_error_lsb = 0.26349
+     - part=3.0: glitch_lsb = 0.04431, part=3.0: glitch_rise_lsb = 0.026351, part=3.0: glitch_fall_lsb = 0.04431, part=3.0: impulse_nvs = 0.056742, part=3.0: hold_min_ns = 333.46, part=3.0: hold_max_ns = 334.47, part=3.0: injection_lsb = 0.043845, part=3.0: droop_lsb = 0.00014861, part=3.0: step_error_lsb = 0.2642
      - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
    * - glitch
      - fast_hot
-     - part=3.0: glitch_lsb = 0.062273, part=3.0: glitch_rise_lsb = 0.0064224, part=3.0: glitch_fall_lsb = 0.062273, part=3.0: impulse_nvs = 0.045409, part=3.0: hold_min_ns = 198.02, part=3.0: hold_max_ns = 219.57, part=3.0: injection_lsb = 0.058685, part=3.0: droop_lsb = 7.5845e-05, part=3.0: step_error_lsb = 0.0035923
+     - part=3.0: glitch_lsb = 0.062885, part=3.0: glitch_rise_lsb = 0.020879, part=3.0: glitch_fall_lsb = 0.062885, part=3.0: impulse_nvs = 0.049585, part=3.0: hold_min_ns = 220.38, part=3.0: hold_max_ns = 221.05, part=3.0: injection_lsb = 0.058602, part=3.0: droop_lsb = 7.7636e-05, part=3.0: step_error_lsb = 0.0035696
      - glitch met on the schematic; glitch_impulse measured on the schematic; glitch_droop measured on the schematic; glitch_injection measured on the schematic
 
-Runs that failed: glitch at slow_cold; glitch at fast_hot.
+Runs that failed: none.
 
-Rows missed: glitch at typical: glitch_impulse; glitch at typical: glitch_droop; glitch at typical: glitch_injection; glitch at slow_cold: glitch; glitch at slow_cold: glitch_impulse; glitch at slow_cold: glitch_droop; glitch at slow_cold: glitch_injection; glitch at slow_hot: glitch_impulse; glitch at slow_hot: glitch_droop; glitch at slow_hot: glitch_injection; glitch at fast_hot: glitch_impulse; glitch at fast_hot: glitch_droop; glitch at fast_hot: glitch_injection; glitch at typical: glitch_impulse; glitch at typical: glitch_droop; glitch at typical: glitch_injection; glitch at slow_cold: glitch_impulse; glitch at slow_cold: glitch_droop; glitch at slow_cold: glitch_injection; glitch at slow_hot: glitch_impulse; glitch at slow_hot: glitch_droop; glitch at slow_hot: glitch_injection; glitch at fast_hot: glitch; glitch at fast_hot: glitch_impulse; glitch at fast_hot: glitch_droop; glitch at fast_hot: glitch_injection; glitch at typical: glitch_impulse; glitch at typical: glitch_droop; glitch at typical: glitch_injection; glitch at slow_cold: glitch_impulse; glitch at slow_cold: glitch_droop; glitch at slow_cold: glitch_injection; glitch at slow_hot: glitch_impulse; glitch at slow_hot: glitch_droop; glitch at slow_hot: glitch_injection; glitch at fast_hot: glitch_impulse; glitch at fast_hot: glitch_droop; glitch at fast_hot: glitch_injection.
+Rows missed: none.
