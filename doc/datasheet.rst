@@ -254,7 +254,7 @@ Ramping the setpoint
 .. image:: plots/ramp.png
 
 The macro has no ramp generator: the chip ramps the setpoint by stepping D, one code at a time.
-VOUT follows each code only when D rests longer than a hold and a one-code settling, so step D at most once every 500 ns, one code every second cycle of a 4 MHz clock, or 7.8 mV/us; stepped down every 500 ns, VOUT was within 0.17 LSB of each code 10 ns before the next step at every corner (make ramp, doc/ramp.rst).
+VOUT follows each code only when D rests longer than a hold and a one-code settling, so step D at most once every 500 ns, one code every second cycle of a 4 MHz clock, or 7.8 mV/us; stepped down every 500 ns, VOUT was within 0.18 LSB of each code 10 ns before the next step at every corner (make ramp, doc/ramp.rst).
 Stepping one code every cycle of a 4 MHz clock (250 ns, 15.6 mV/us) starts each hold again before it ends at typical, slow_cold and slow_hot, so the switch stays open and the load holds VOUT at its first code until D rests, and VOUT then takes the whole ramp as one step: from 120 to 136 the switch stayed open 4.0 to 4.1 us from the first step and VOUT was within 0.11 LSB of 136 1.24 us after the last. At fast_hot the hold (219 ns) is shorter than the cycle and VOUT follows with a delay.
 
 Supply rejection
@@ -401,7 +401,7 @@ Longer runs are make targets whose results are committed beside this datasheet.
      - doc/glitch.rst
    * - ``make ramp``
      - D stepped every 250 ns and every 500 ns at the four corners
-     - @RAMP@
+     - 4 runs, none failed; stepped every 500 ns, VOUT within 0.18 LSB of each code; stepped every 250 ns, the switch open through the whole ramp at typical, slow_cold and slow_hot
      - doc/ramp.rst
    * - ``make failsafe``
      - the PD and SWEN shifter on a DC sweep, a 1 ms AVDD ramp and a loss of DVDD, five samples at the four corners and sf and fs hot

@@ -12,19 +12,19 @@ The analog section without the sequencer, run by make ramp at the four corners, 
      - Rows
    * - ramp
      - typical
-     - fast_close_at = 7.5964e-06, fast_end_v = 0.83097, slow_128_v = 0.79955, slow_121_v = 0.77225, fast_closed_after_us = 3.9964, fast_end_error_lsb = -0.072653, slow_128_error_lsb = -0.11538, slow_121_error_lsb = -0.10467
+     - fast_close_at = 7.6136e-06, fast_end_v = 0.83097, slow_128_v = 0.79948, slow_121_v = 0.77217, fast_closed_after_us = 4.0136, fast_end_error_lsb = -0.072678, slow_128_error_lsb = -0.13437, slow_121_error_lsb = -0.12532
      - none
    * - ramp
      - slow_cold
-     - fast_close_at = 7.6482e-06, fast_end_v = 0.83098, slow_128_v = 0.79934, slow_121_v = 0.77201, fast_closed_after_us = 4.0482, fast_end_error_lsb = -0.068147, slow_128_error_lsb = -0.16922, slow_121_error_lsb = -0.16521
+     - fast_close_at = 7.6673e-06, fast_end_v = 0.83098, slow_128_v = 0.79933, slow_121_v = 0.77202, fast_closed_after_us = 4.0673, fast_end_error_lsb = -0.067968, slow_128_error_lsb = -0.17254, slow_121_error_lsb = -0.16342
      - none
    * - ramp
      - slow_hot
-     - fast_close_at = 7.6602e-06, fast_end_v = 0.83084, slow_128_v = 0.79961, slow_121_v = 0.7723, fast_closed_after_us = 4.0602, fast_end_error_lsb = -0.10611, slow_128_error_lsb = -0.099584, slow_121_error_lsb = -0.090253
+     - fast_close_at = 7.6837e-06, fast_end_v = 0.83083, slow_128_v = 0.7998, slow_121_v = 0.7725, fast_closed_after_us = 4.0837, fast_end_error_lsb = -0.10732, slow_128_error_lsb = -0.050688, slow_121_error_lsb = -0.040768
      - none
    * - ramp
      - fast_hot
-     - fast_close_at = 3.8046e-06, fast_end_v = 0.83084, slow_128_v = 0.7996, slow_121_v = 0.7723, fast_closed_after_us = 0.2046, fast_end_error_lsb = -0.10378, slow_128_error_lsb = -0.1023, slow_121_error_lsb = -0.091072
+     - fast_close_at = 3.8202e-06, fast_end_v = 0.83084, slow_128_v = 0.79956, slow_121_v = 0.77226, fast_closed_after_us = 0.22016, fast_end_error_lsb = -0.10378, slow_128_error_lsb = -0.11149, slow_121_error_lsb = -0.10044
      - none
 
 Runs that failed: none.
