@@ -7,8 +7,8 @@ VAVDD avdd 0 {vdd}
 VREFH vrefh 0 1.3
 VREFL vrefl 0 0.3
 
-* code 200 and the switch closed, at AVDD level
-XDUT avdd 0 vrefh vrefl avdd avdd 0 0 avdd 0 0 0 0 0 avdd avdd 0 avdd avdd avdd avdd 0 avdd 0 vout bgood pulvid_dac
+* code 200, the switch closed and the pull-down off, at AVDD level
+XDUT avdd 0 vrefh vrefl avdd avdd 0 0 avdd 0 0 0 0 0 avdd avdd 0 avdd avdd avdd avdd 0 avdd 0 0 vout bgood pulvid_dac
 
 * 20 pF load
 XCL vout 0 cap_cmim w=115.5u l=115.5u m=1

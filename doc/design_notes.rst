@@ -232,6 +232,10 @@ Core bench twelve times slower without node shunts
 Node capacitance on the drawn core
    The 0.5 fF that cshunt puts on every node also lands on the drawn core's nodes, which carry their extracted wiring capacitance. The extraction (signoff extract, pulvid_core) gives a string tap 1.9 fF of wiring (up to 39 fF at the row ends with their links), a column line 21.1 fF and TAP 22.6 fF, so cshunt adds 26 % to a tap's wiring, 2.4 % to a column line and 2.2 % to TAP, besides the switches' junctions and, on TAP, the buffer's input pair. A tap is fed through at most about 35 kohm of string, so the extra 0.5 fF is under 20 ps of time constant, and the charge of a row-boundary step grows by about 2 %. cshunt stays until the sequencer is simulated from its extracted layout, because the kit's standard-cell netlists have no inner-node capacitance and runs stopped at flop events without it.
 
+make modes lost its DC bench to a port change
+   The run of make modes on this tree failed ready_dc at every corner: its deck still wired pulvid_dac without the PULL port that the pull-down got when the hold came in, so ngspice found too few nodes. Only make modes runs that deck, so CI did not see it.
+   The deck now ties PULL low beside SWEN high, and make modes was run again.
+
 Model, logic and flow
 ---------------------
 
