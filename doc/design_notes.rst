@@ -168,6 +168,10 @@ Time step too small as the one-shot tripped, again
    A trial of a Schmitt trigger in place of the trip inverter, which snaps TRIP in 1 to 2 ns, made the stops more frequent: a stress deck of the shifter, the detector and the one-shot with 120 code edges at uneven spacings (benches/oneshot_stress.sp, typed out by benches/oneshot_stress.py, its largest step edited for each trial) stopped at the trip in three and five of eight runs for two sizings (four corners, largest steps of 20 and 5 ns), against two of eight for the first cut and none for the latch from HOLDB. TRIP now carries 19 fF, a MIM capacitor that includes its wire, in place of the 5 fF estimate, which takes its edge from about 8 to about 10 ns at typical and moves the hold by under 2 ns (oneshot: 219 to 332 ns over the corners). The stopped function deck at slow_cold then ran to its end, and the stress deck completed all sixteen runs at largest steps of 20, 10, 5 and 2 ns, as it did with the 5 fF estimate (signoff sim oneshot_stress at the four corners gives the last close at 55.78 to 55.89 us, after the 120th edge). The stops depend on the exact sequence of time steps (the same deck ran through when only its end time or its saved nodes changed), so each of these is evidence of fewer hard points, not a proof; the whole CI run is the check.
    The fault is now also judged on glitch_midscale, single-code steps across mid-scale alone (127 to 128 and back) at typical, in a run of its own. In the fault copy before the change that run completed in 76 s and gave 203.7 LSB against the step (limit 0.5), and without the fault 0.049 LSB (signoff sim glitch_mid, typical, c06f5d1's tree). The whole glitch bench is not run on the fault copy.
 
+The wake-up at slow_hot stopped as BGOOD regenerated
+   The whole run of 7095e5d (.ci/run on a clean clone) met every row but one: the wake-up at slow_hot stopped with a time step too small at 2.213 us, 213 ns after the release of PD, on pd, the first node of that deck not tied to a source. The solver had been taking its largest steps of 5 ns; in the last of them the bias-good comparator's H rose from 1.24 to 1.28 V and GB fell from 2.51 to 2.30 V, while the bias and the buffer started. GB feeds back onto H through MN11 for the comparator's hysteresis, so H and GB regenerate together, and both carried 5 fF wire estimates (H 5 fF, GB 5 fF, HX 2 fF). The same deck passed at 1d77253, before the one-shot's changes, which moved every time step of the run; the one-shot fires at the release of PD.
+   H now carries 19 fF, a MIM capacitor that includes its wire, like TRIP in the one-shot. A copy of the stopped deck with it ran to its end (signoff's run folder of 7095e5d, slow_hot, with cells.spice edited). The comparator's trip levels are set at DC and do not move.
+
 Glitch bench over its time budget
    The glitch bench took 17 to 21 CPU-minutes a corner (typical, slow_cold, slow_hot, fast_hot) in the whole run at 1d77253, against the 2.5 planned. Each code change costs about 200 time points within 20 ns of its edge, where the shifters' latches, the detector and the decoder switch in steps of 10 to 20 ps. A run of the mid-scale deck (glitch_mid, typical, with rusage) has 11,069 circuit equations, most of them the internal nodes of the kit's MOSFET subcircuits, takes 5.1 Newton iterations a time point with a quarter of the time points rejected, and spends 72 % of its time loading the devices and 20 % factoring. The 30 measured steps need 14 jumps between boundaries, so the 44 code changes and the wake-up make about 14,000 points whatever the spacing.
    In a shortened run, trtol=20 saved a third of the points and reltol=3e-4 stopped at the release from power-down, so the bench keeps the project's options. It now runs in three parts of five boundaries, each 14.8 us long with its own wake-up, so that no run is long: 4.7 minutes a part at typical, 13.8 CPU-minutes for the three against 12.2 for the whole bench in one run on the same machine, with the same worst figure (0.049 LSB) (signoff sim glitch, typical, c06f5d1's tree).
