@@ -100,7 +100,8 @@ modes: all
 	  --intro "The supplies benches at the four corners, the wake-up at four clock phases against the release of PD at slow_cold, code changes in the count, a power-down pulse while active and CLK stopped after READY through a BGOOD dip at slow_cold, and the bias-good trips with the error at code 200 against AVDD at DC, run by make modes, nominal devices, schematic blocks with the extracted core. modes_fall is the fall of AVDD from its corner's supply to 1.2 V in 1 us while READY is high, and ready_worst_error_lsb is the error that it leaves. CI runs each supplies bench at its worst corner only." \
 	  --runs supplies_modes:$(CORNERS) modes_fall:typical@avdd_fall=2.1 modes_fall:slow_cold,slow_hot@avdd_fall=1.8 \
 	  modes_fall:fast_hot@avdd_fall=2.4 modes_codes:slow_cold modes_pulse:slow_cold supplies_clock:slow_cold ready_dc:$(CORNERS) \
-	  supplies_ramp:$(CORNERS) supplies_dvdd_absent:$(CORNERS) wake:slow_cold@clk_phase=0,62.5n,125n,187.5n
+	  supplies_ramp:$(CORNERS) supplies_dvdd_absent:$(CORNERS) wake:slow_cold@clk_phase=0 wake:slow_cold@clk_phase=62.5n \
+	  wake:slow_cold@clk_phase=125n wake:slow_cold@clk_phase=187.5n
 
 # the code-step glitch bench at every corner, outside CI, which runs it at its worst corner
 glitch: all

@@ -18,7 +18,7 @@ Connecting the macro
 Supply the analog blocks from AVDD (3.0 to 3.6 V) and the code, PD and CLK pins from DVDD (1.08 to 1.32 V), with VSS common to both.
 AVDD, DVDD and the references may come up and go down in any order.
 While DVDD is absent, fail-safe level shifters hold the macro in power-down with the output switch open, so VOUT stays at VSS and AVDD draws no more than the power-down current (the DVDD-absent rows).
-While AVDD is absent the references may be up: both cut switches at the ends of the string are NMOS, so no junction at VREFH or VREFL conducts into AVDD, and with AVDD and DVDD at 0 V each reference pin draws at most @REFS@ (the reference-current rows, at most 1 uA, at every corner).
+While AVDD is absent the references may be up: both cut switches at the ends of the string are NMOS, so no junction at VREFH or VREFL conducts into AVDD, and with AVDD and DVDD at 0 V each reference pin draws at most 1.4 nA (VREFH, fast_hot) and 0.25 nA (VREFL, fast_hot) (the reference-current rows, at most 1 uA, at every corner).
 The macro wakes only with AVDD and DVDD within their ranges and PD low; see `Wake-up`_ for READY while AVDD falls.
 
 Drive VREFH and VREFL from low-impedance references.
@@ -260,7 +260,33 @@ Stepping one code every cycle of a 4 MHz clock (250 ns, 15.6 mV/us) starts each 
 Supply rejection
 ----------------
 
-@PSRR@
+The rejection of ripple on AVDD at VOUT, with the code at 128 and the 20 pF load, from an AC run of the converter (psrr rows, reported, every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 10 kHz
+     - 63.3 dB
+     - 62.2 dB
+     - 61.5 dB
+     - 64.0 dB
+   * - 100 kHz
+     - 43.4 dB
+     - 42.5 dB
+     - 42.1 dB
+     - 44.3 dB
+   * - 1 MHz
+     - 23.3 dB
+     - 22.4 dB
+     - 22.4 dB
+     - 24.2 dB
+
+The rejection falls about 20 dB a decade with the buffer's loop gain, so ripple from a switching regulator on AVDD at 1 MHz reaches VOUT about 22 dB down; filter AVDD where that matters.
 
 Power
 -----
