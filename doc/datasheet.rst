@@ -10,7 +10,7 @@ The output is
 so with VREFL = 0.3 V and VREFH = 1.3 V one LSB is 3.906 mV, code 128 gives 0.800 V and code 255 gives 1.2961 V.
 The string makes the transfer monotonic by construction, the mid-code error is held within 6 mV without trim, and the macro wakes from power-down in a defined sequence that ends with READY.
 
-Every figure in this document comes from the whole sign-off run of ``.ci/run`` on a clean clone of commit 2afa763 (2026-12-26), in which both configurations ended SIGNOFF PASS, unless another run is named beside it.
+Every figure in this document comes from the whole sign-off run of ``.ci/run`` on a clean clone of commit 36c67ce (2026-12-26), in which pulvid ended SIGNOFF OPEN with only its pending row (modes_ready_error) failed and pulvid_core SIGNOFF PASS, unless another run is named beside it.
 
 Connecting the macro
 --------------------
@@ -134,38 +134,38 @@ The table gives the times from the release of PD at code 200, from the wake benc
      - fast_hot
      - fast_hot at -40 C
    * - BGOOD (bias started)
-     - 0.150 us
-     - 0.176 us
-     - 0.181 us
-     - 0.103 us
-     - 0.114 us
+     - 0.225 us
+     - 0.264 us
+     - 0.328 us
+     - 0.191 us
+     - 0.179 us
    * - SWEN (switch closed), 2 + 8 CLK cycles after BGOOD
      - 2.501 us
-     - 2.501 us
-     - 2.501 us
+     - 2.751 us
+     - 2.751 us
      - 2.501 us
      - 2.501 us
    * - VOUT within 0.5 LSB of code 200 (wake_us)
-     - 2.789 us
-     - 2.787 us
-     - 3.090 us
-     - 2.704 us
-     - 2.777 us
+     - 2.795 us
+     - 3.043 us
+     - 3.342 us
+     - 2.709 us
+     - 2.778 us
    * - READY, 4 CLK cycles after SWEN
      - 3.501 us
-     - 3.501 us
-     - 3.501 us
+     - 3.751 us
+     - 3.751 us
      - 3.501 us
      - 3.501 us
    * - VOUT error when READY rises
+     - -0.16 LSB
+     - -0.15 LSB
      - -0.24 LSB
-     - -0.24 LSB
-     - -0.38 LSB
-     - -0.30 LSB
-     - -0.19 LSB
+     - -0.21 LSB
+     - -0.14 LSB
 
-BGOOD rises within one clock cycle of the release, so SWEN and READY land on the same CLK edges at every corner. With other phases of CLK against PD they move by less than one cycle: at slow_cold and four phases 62.5 ns apart, SWEN came 2.439 to 2.626 us and VOUT was within 0.5 LSB 2.724 to 2.912 us after the release (doc/modes.rst).
-The five mismatch samples at slow_cold woke within 2.764 to 2.802 us, with READY errors of -0.143 to -0.499 LSB; the READY error is a row at the nominal corners only, and sample 4 comes within 0.002 LSB of its 0.5 LSB bound.
+BGOOD rises 0.18 to 0.33 us after the release; at slow_cold and slow_hot it comes after the CLK edge that the other corners catch, so SWEN and READY land one cycle later there. With other phases of CLK against PD they move by less than one cycle: at slow_cold and four phases 62.5 ns apart, SWEN came 2.439 to 2.626 us and VOUT was within 0.5 LSB 2.724 to 2.912 us after the release (doc/modes.rst).
+The five mismatch samples at slow_cold woke within 3.013 to 3.179 us, with READY errors of -0.007 to -0.624 LSB against the code, which are each sample's static error: against its own settled value VOUT was within 0.003 LSB when READY rose (wake_ready_settled). The READY error against the code is a row at the nominal corners only.
 
 .. image:: plots/wake.png
 
@@ -194,8 +194,8 @@ Transfer
 
 .. image:: plots/transfer.png
 
-The plot shows the transfer of one mismatch sample at typical, read at VOUT through the decoder, the matrix and the buffer for every code, with its INL (endpoint fit) and the DNL at the tap.
-Over the corners and five samples each, \|INL\| is at most 0.110 LSB and \|DNL\| at most 0.022 LSB (the inl and dnl rows), and the extracted core alone has \|DNL\| of at most 0.018 LSB.
+The plot shows the transfer of one mismatch sample at typical, read at VOUT through the matrix and the buffer for every code with the selects driven at DC, with its INL (endpoint fit) and the DNL at the tap.
+Over the corners and five samples each, \|INL\| is at most 0.102 LSB and \|DNL\| at most 0.020 LSB (the inl and dnl rows), and the extracted core alone has \|DNL\| of at most 0.022 LSB. From the converter's code inputs through the decoder, its join to the core, the switches and the buffer, with nominal devices at typical, \|DNL\| is 0.000002 LSB and \|INL\| 0.0058 LSB (dnl_path and inl_path), the systematic part alone, since nominal devices have no mismatch.
 
 Mid-code error over 300 mismatch samples, from ``make midcode300`` at typical (doc/sweeps/midcode300.rst): mean -0.330 mV, sigma 0.955 mV, mean minus and plus 3 sigma -3.196 mV and +2.536 mV, worst sample -3.685 mV, and no sample beyond 6 mV.
 The buffer's offset (sigma 0.949 mV) dominates; the string tap contributes a sigma of 0.166 mV.
@@ -205,9 +205,9 @@ Step response
 
 .. image:: plots/settle.png
 
-A full-scale step from code 0 to 255 and back settles to within 0.5 LSB in 0.55 us at typical and 0.79 us at worst (slow_hot).
-The edges slew at 2.66 V/us (rise) and 2.90 V/us (fall) at slow_cold, 3.75 and 3.97 V/us at typical and 5.41 and 5.62 V/us at fast_hot, measured from 20 to 80 % at VOUT.
-The rise overshoots by 0.86 to 3.01 mV and the fall to code 0 undershoots by 11.0 to 19.0 mV (3 to 5 LSB), so a regulator that follows its setpoint sees the undershoot for a few hundred nanoseconds.
+A full-scale step from code 0 to 255 and back settles to within 0.5 LSB in 0.63 us at typical and 0.95 us at worst (slow_hot), the hold included.
+While the switch is open VFB slews to the new code behind it, so VOUT starts to move only when the hold ends, and then follows through the switch's 1 to 3 kohm: from 20 to 80 % at VOUT the edges take 5.9 to 6.9 V/us at slow_hot and 9.5 to 15.0 V/us at the other corners (settle bench).
+When the switch closes, the load's charge moves VFB against the step before the loop pulls it back, so the fall to code 0 undershoots by 40 to 56 mV (10 to 14 LSB) for a few hundred nanoseconds, against 11 to 19 mV before the hold, and the rise overshoots by 1.2 to 5.5 mV; a regulator that follows its setpoint sees that undershoot on full-scale falls. Single-code steps move VOUT at most 0.063 LSB against their direction (`Code steps and the hold`_).
 
 Reference disturbance
 ---------------------
@@ -225,11 +225,11 @@ The settle bench integrates each pin's current over the step against its level b
    * - code 0 to 255
      - VREFH
      - 0.41 to 0.42 pC
-     - 0.21 to 0.37 mA
+     - 0.21 to 0.38 mA
    * - code 255 to 0
      - VREFL
      - -0.44 to -0.45 pC
-     - -0.27 to -0.52 mA
+     - -0.27 to -0.51 mA
 
 The ranges cover the four corners and fast_hot at -40 C; the largest peaks are fast and cold.
 The decoder breaks before it makes, so no step ever connects two taps: the least gap between one select opening and another of its group closing is 6.35 ns (decode_gap row, typical), over full-scale and mid-scale steps, skewed code bits and the release from power-down.
@@ -300,27 +300,27 @@ Power
      - AVDD and both references
      - DVDD
    * - active, code 128, typical
-     - 67.1 uA
+     - 67.2 uA
      -
    * - active, 3.6 V and 125 C, fast_hot
-     - 95.4 uA
+     - 95.6 uA
      -
    * - power-down, typical, 3.3 V, 27 C
-     - 9.8 nA
-     - 5.0 nA
+     - 0.07 nA
+     - 4.8 nA
    * - power-down, typical, 3.6 V, 125 C
-     - 26.7 nA
-     - 152.7 nA
+     - 15.2 nA
+     - 156.5 nA
    * - power-down, slow, 3.6 V, 125 C
-     - 20.2 nA
-     - 23.9 nA
+     - 8.2 nA
+     - 24.2 nA
    * - power-down, fast_hot, 3.6 V, 125 C
-     - 48.9 nA
-     - 829.3 nA
+     - 39.7 nA
+     - 851.0 nA
 
 The specification limits the power-down current of AVDD and the references to 200 nA at 3.6 V and 125 C, and reports the DVDD leakage; the DVDD figure is the leakage of the level shifters' DVDD side and the sequencer's kit cells.
 No node carries a simulator shunt to ground (rshunt is not set); the nodes that float in power-down are held by clamps in the circuit, so the power-down figures are the circuit's own.
-The plot shows the power-down current against temperature from ``make pdtemp``, at typical and fast_hot, 3.6 V, read from operating points of the macro in power-down.
+The table comes from the power bench (pd_current and active_current rows, and the same runs' other figures). The plot shows the power-down current against temperature from ``make pdtemp`` (doc/sweeps/pdtemp.rst), at typical and fast_hot, 3.6 V, read from operating points of the macro in power-down, a run that predates the one-shot's latch from HOLDB and the 19 fF on TRIP and on the comparator's H node; the table's figures at 125 C come from this datasheet's run.
 
 Output noise
 ------------
@@ -361,15 +361,15 @@ The parameters from the block runs are:
      - 1.000097
      - 1.000140
    * - STRING_GAIN, end to end
-     - 0.998832
-     - 0.998877
-     - 0.998060
-     - 0.998579
+     - 0.999346
+     - 0.999397
+     - 0.998921
+     - 0.999182
    * - largest tap deviation (INL_FILE)
-     - 0.115 LSB
-     - 0.094 LSB
-     - 0.175 LSB
-     - 0.164 LSB
+     - 0.093 LSB
+     - 0.076 LSB
+     - 0.145 LSB
+     - 0.137 LSB
    * - SLEW_RISE_V_PER_US
      - 3.72
      - 2.65
@@ -386,20 +386,20 @@ The parameters from the block runs are:
      - 97.2
      - 60.5
    * - BGOOD_DELAY_US
-     - 0.135
-     - 0.159
-     - 0.152
-     - 0.087
+     - 0.210
+     - 0.247
+     - 0.299
+     - 0.176
    * - model against the transistors, worst of the 16 codes
-     - 0.0049 LSB
-     - 0.0026 LSB
+     - 0.0048 LSB
+     - 0.0028 LSB
      - 0.0126 LSB
      - 0.0223 LSB
 
 The offset and gains are those of the nominal devices at each corner; the buffer's random offset (0.95 mV sigma at typical) comes on top in a real part.
-The tap deviations include the string's 0.11 LSB offset at both ends, which the cut switches and end contacts add.
+The tap deviations include the string's offset at both ends, which the cut switches and end contacts add.
 
-The model's defaults are the typical column. Its agreement with the transistors is the model row above.
+The model's defaults in model/pulvid.sv are still the typical column of the run at 2afa763 (STRING_GAIN 0.9988, BGOOD_DELAY_US 0.13, HOLD_NS 258); the NMOS cut switches have since raised the string's end-to-end gain, and the 19 fF on the bias-good comparator's H node has lengthened the bias-good delay, so set those from the column above for this circuit. Its agreement with the transistors is the model row above.
 
 Runs outside CI
 ---------------

@@ -16,7 +16,7 @@ The tap matrix switches break before they make: the decoder's predecode gates fa
 
 The analog blocks use sg13_hv devices on AVDD (3.0 to 3.6 V). The code, PD and the 4 MHz clock arrive on DVDD (1.08 to 1.32 V).
 
-A real-number SystemVerilog model of the whole macro (`model/pulvid.sv`) serves the chip's simulations; its parameters come from block runs of the extracted core, the bias and the buffer, and it agrees with the transistors within 0.023 LSB at the 16 function codes (the run of 2afa763 under Results). The sequencer is checked in Icarus around the model, and goes through the OpenROAD flow with positive slack at the kit's slow and fast corners. The user guide, with every row and the main curves, is `doc/datasheet.rst`.
+A real-number SystemVerilog model of the whole macro (`model/pulvid.sv`) serves the chip's simulations; its parameters come from block runs of the extracted core, the bias and the buffer, and it agrees with the transistors within 0.023 LSB at the 16 function codes (the run of 36c67ce under Results). The sequencer is checked in Icarus around the model, and goes through the OpenROAD flow with positive slack at the kit's slow and fast corners. The user guide, with every row and the main curves, is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -41,51 +41,67 @@ A real-number SystemVerilog model of the whole macro (`model/pulvid.sv`) serves 
 
 ## Results
 
-The figures below come from the whole sign-off run of both configurations on a clean clone of commit 2afa763 (`.ci/run`, 2026-12-26), copied from the `spec/table.md` of each; both ended SIGNOFF PASS. In the macro rows (`signoff/pulvid.toml`) the leaf blocks, the decoder and the sequencer's kit cells are simulated from their schematic netlists, and the string with its tap matrix from the drawn core with its extracted wiring capacitance; signoff labels these rows "on the schematic". The model row compares the real-number model, with its parameters from block runs, against the converter's transistors, the logic rows run the sequencer's RTL and the model in Icarus, and the flow rows time the routed sequencer. The core row (`signoff/pulvid_core.toml`) simulates the extracted core alone. Every figure is the worst over the four corners of the locked limits, with fixed-seed mismatch where a row asks for samples; the DVDD leakage has no limit, and signoff's table shows its typical value (829.33 nA at fast_hot). `doc/datasheet.rst` gives each row with its corner and margin.
+The figures below come from the whole sign-off run of both configurations on a clean clone of commit 36c67ce (`.ci/run`, 2026-12-26), copied from the `spec/table.md` of each; pulvid ended SIGNOFF OPEN, with modes_ready_error its only failure and that row in `signoff/pending`, and pulvid_core SIGNOFF PASS. In the macro rows (`signoff/pulvid.toml`) the leaf blocks, the decoder and the sequencer's kit cells are simulated from their schematic netlists, and the string with its tap matrix from the drawn core with its extracted wiring capacitance; signoff labels these rows "on the schematic". The model row compares the real-number model, with its parameters from block runs, against the converter's transistors, the logic rows run the sequencer's RTL and the model in Icarus, and the flow rows time the routed sequencer. The core row (`signoff/pulvid_core.toml`) simulates the extracted core alone. Every figure is the worst over the four corners of the locked limits, with fixed-seed mismatch where a row asks for samples; the DVDD leakage has no limit, and signoff's table shows its typical value (851.03 nA at fast_hot). `doc/datasheet.rst` gives each row with its corner and margin.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| \|DNL\| over all codes, at the core output | at most 0.5 LSB | 0.021681 LSB | slow_hot sample 4 | met on the schematic |
-| \|INL\| over all codes, endpoint fit, at VOUT | at most 1 LSB | 0.10973 LSB | fast_hot sample 5 | met on the schematic |
-| \|INL\| stretch goal | at most 0.5 LSB | 0.10973 LSB | fast_hot sample 5 | met on the schematic (stretch) |
-| output error at code 128, mean and 3 sigma of 30 mismatch runs | at least -6, at most 6 mV | -3.7173 mV | slow_hot, 3sigma of 30 samples | met on the schematic |
-| full-scale step into 20 pF, to within 0.5 LSB | at most 2 us | 0.79255 us | slow_hot | met on the schematic |
-| wake-up from power-down to within 0.5 LSB at code 200, bias start-up included | at most 10 us | 3.09 us | slow_hot | met on the schematic |
-| wake-up stretch goal | at most 5 us | 3.09 us | slow_hot | met on the schematic (stretch) |
-| power-down current, AVDD plus both reference pins, at 3.6 V and 125 C | at most 200 nA | 48.913 nA | fast_hot temp=125 vdd=3.6 | met on the schematic |
-| DVDD leakage in power-down at 3.6 V and 125 C, reported | no limit | 152.72 nA | typical temp=125 vdd=3.6 | measured on the schematic (stretch) |
-| active current, AVDD plus both reference pins | at most 100 uA | 67.078 uA | typical | met on the schematic |
-| whole macro with its sequencer, settled error at 16 codes, typical | at most 1 LSB | 0.34744 LSB | typical | met on the schematic |
-| whole macro with its sequencer, settled error at 16 codes | at most 1.5 LSB | 0.50948 LSB | slow_hot | met on the schematic |
+| \|DNL\| over all codes, at the core output | at most 0.5 LSB | 0.019756 LSB | slow_hot sample 2 | met on the schematic |
+| \|INL\| over all codes, endpoint fit, at VOUT | at most 1 LSB | 0.1016 LSB | fast_hot sample 1 | met on the schematic |
+| \|INL\| stretch goal | at most 0.5 LSB | 0.1016 LSB | fast_hot sample 1 | met on the schematic (stretch) |
+| output error at code 128, mean and 3 sigma of 30 mismatch runs | at least -6, at most 6 mV | -3.5483 mV | fast_hot, 3sigma of 30 samples | met on the schematic |
+| full-scale step into 20 pF, to within 0.5 LSB | at most 2 us | 0.9483 us | slow_hot | met on the schematic |
+| wake-up from power-down to within 0.5 LSB at code 200, bias start-up included | at most 10 us | 3.3416 us | slow_hot | met on the schematic |
+| wake-up stretch goal | at most 5 us | 3.3416 us | slow_hot | met on the schematic (stretch) |
+| power-down current, AVDD plus both reference pins, at 3.6 V and 125 C | at most 200 nA | 39.656 nA | fast_hot temp=125 vdd=3.6 | met on the schematic |
+| DVDD leakage in power-down at 3.6 V and 125 C, reported | no limit | 156.49 nA | typical temp=125 vdd=3.6 | measured on the schematic (stretch) |
+| active current, AVDD plus both reference pins | at most 100 uA | 67.226 uA | typical | met on the schematic |
+| whole macro with its sequencer, settled error at 16 codes, typical | at most 1 LSB | 0.23704 LSB | typical | met on the schematic |
+| whole macro with its sequencer, settled error at 16 codes | at most 1.5 LSB | 0.33228 LSB | slow_hot | met on the schematic |
 | buffer loop phase margin, output switch closed at 20 pF and open | at least 50 deg | 68.159 deg | slow_cold | met on the schematic |
-| bias start-up after a slow supply ramp and after power-down | at most 5 us | 0.09092 us | slow_hot | met on the schematic |
+| bias start-up after a slow supply ramp and after power-down | at most 5 us | 0.09525 us | slow_hot | met on the schematic |
 | real-number model against the transistors, settled output at 16 codes | at most 0.3 LSB | 0.0223 LSB | fast_hot | met on the schematic |
 | sequencer self-checking bench around the model, failures | at most 0 | 0 | typical | met |
 | reset test in Icarus, unknown outputs | at most 0 | 0 | typical | met |
 | sequencer setup slack, worst of slow and fast with 5% derate | at least 0 ns | 18.931 ns | typical | met |
 | sequencer hold slack, worst of slow and fast with 5% derate | at least 0 ns | 0.1232 ns | typical | met |
 | sequencer routing violations | at most 0 | 0 | typical | met |
-| 300 ns power-down pulse in the count: the switch closes a full count after it, the synchroniser's two cycles and eight more, less one clock phase | at least 2.25 us | 2.4013 us | slow_cold | met on the schematic |
-| AVDD at 1.2 V for 5 us while active: READY low | at most 0.3 V | 9.082e-05 V | slow_cold | met on the schematic |
-| AVDD at 1.2 V for 5 us while active: the output switch open | at most 0.3 V | 9.035e-05 V | slow_cold | met on the schematic |
-| AVDD at 1.2 V for 5 us while active: VOUT held at VSS | at most 10 mV | 4.7142e-05 mV | slow_cold | met on the schematic |
-| DVDD first, power-down pulse and AVDD dip: VOUT within 0.5 LSB whenever READY is high, but for the AVDD fall itself (reported as excluded_error_lsb) | at most 0.5 LSB | 0.24211 LSB | slow_cold | met on the schematic |
-| wake-up from power-down at code 200 with mismatch, slow_cold | at most 10 us | 2.8016 us | slow_cold sample 1 | met on the schematic |
-| VOUT error at code 200 when READY rises after the wake-up | at least -0.5, at most 0.5 LSB | -0.37786 LSB | slow_hot | met on the schematic |
-| wake-up from the operating point in power-down, fast and cold | at most 10 us | 2.7773 us | fast_hot temp=-40 | met on the schematic |
-| full-scale step into 20 pF, to within 0.5 LSB, fast and cold | at most 2 us | 0.42031 us | fast_hot temp=-40 | met on the schematic |
+| 300 ns power-down pulse in the count: the switch closes a full count after it, the synchroniser's two cycles and eight more, less one clock phase | at least 2.25 us | 2.6513 us | slow_cold | met on the schematic |
+| AVDD at 1.2 V for 5 us while active: READY low | at most 0.3 V | 9.2428e-05 V | slow_cold | met on the schematic |
+| AVDD at 1.2 V for 5 us while active: the output switch open | at most 0.3 V | 9.1913e-05 V | slow_cold | met on the schematic |
+| AVDD at 1.2 V for 5 us while active: VOUT held at VSS | at most 10 mV | 0.00053943 mV | slow_cold | met on the schematic |
+| DVDD first, power-down pulse and AVDD dip, falling 1.8 V in 1 us: VOUT within 0.5 LSB whenever READY is high | at most 0.5 LSB | 6.2208 LSB | slow_cold | missed on the schematic |
+| \|DNL\| over all codes from the converter's code inputs through the decoder, its join to the core and the switches, nominal devices | at most 0.5 LSB | 1.9816e-06 LSB | typical | met on the schematic |
+| \|INL\| over all codes at VOUT from the converter's code inputs, endpoint fit, nominal devices | at most 1 LSB | 0.0058211 LSB | typical | met on the schematic |
+| rejection of AVDD ripple at VOUT, 10 kHz, code 128, reported | no limit | 63.318 dB | typical | measured on the schematic (stretch) |
+| rejection of AVDD ripple at VOUT, 100 kHz, code 128, reported | no limit | 43.413 dB | typical | measured on the schematic (stretch) |
+| rejection of AVDD ripple at VOUT, 1 MHz, code 128, reported | no limit | 23.338 dB | typical | measured on the schematic (stretch) |
+| VOUT against the step's direction, from its level before the step, on single-code steps both ways across each of the 15 row boundaries | at most 0.5 LSB | 0.062887 LSB | fast_hot part=3 | met on the schematic |
+| the same across mid-scale alone, 127 to 128 and back, where all eight bits change, in a short run of its own | at most 0.5 LSB | 0.049102 LSB | typical | met on the schematic |
+| output switch held open from a code edge, through the bit's shifter, the detector and the one-shot | at least 150, at most 400 ns | 331.89 ns | slow_hot | met on the schematic |
+| the same from a second code edge 100 ns into a hold, which restarts it | at least 150, at most 400 ns | 332.69 ns | slow_hot | met on the schematic |
+| largest glitch impulse of the same steps, the area of VOUT's excursion against the step, reported | no limit | 0.032241 nV s | fast_hot part=1 | measured on the schematic (stretch) |
+| largest VOUT droop over one hold of the same steps, reported | no limit | 0.00038142 LSB | fast_hot part=1 | measured on the schematic (stretch) |
+| largest VOUT step as the switch opens for a hold, reported | no limit | 0.037974 LSB | fast_hot part=1 | measured on the schematic (stretch) |
+| wake-up from power-down at code 200 with mismatch, slow_cold | at most 10 us | 3.179 us | slow_cold sample 4 | met on the schematic |
+| VOUT error at code 200 when READY rises after the wake-up | at least -0.5, at most 0.5 LSB | -0.23654 LSB | slow_hot | met on the schematic |
+| VOUT at READY against its own settled value at the end of the run, with mismatch, slow_cold | at least -0.5, at most 0.5 LSB | -0.0027707 LSB | slow_cold sample 4 | met on the schematic |
+| VOUT error at code 200 at the end of the wake-up run, with mismatch, slow_cold, reported | no limit | -0.51208 LSB | slow_cold sample 1 | measured on the schematic (stretch) |
+| wake-up from the operating point in power-down, fast and cold | at most 10 us | 2.7783 us | fast_hot temp=-40 | met on the schematic |
+| full-scale step into 20 pF, to within 0.5 LSB, fast and cold | at most 2 us | 0.48098 us | fast_hot temp=-40 | met on the schematic |
 | buffer loop phase margin at inputs of 0.3, 0.8 and 1.3 V, fast and cold | at least 50 deg | 64.61 deg | fast_hot temp=-40 | met on the schematic |
-| least time from one select opening to another of its group closing, over code steps, skewed bits and the release from power-down | at least 1 ns | 6.3532 ns | typical | met on the schematic |
-| last code pin edge to the new row and column selects at 90 % of AVDD | at most 50 ns | 24.464 ns | slow_hot | met on the schematic |
+| least time from one select opening to another of its group closing, over code steps, skewed bits and the release from power-down | at least 1 ns | 6.3551 ns | typical | met on the schematic |
+| last code pin edge to the new row and column selects at 90 % of AVDD | at most 50 ns | 24.462 ns | slow_hot | met on the schematic |
 | codes whose row and column selects are not exactly that code's one-hot pattern, at DC | at most 0 | 0 | typical | met on the schematic |
-| AVDD ramped to 3.6 V in 10 us with DVDD at 0 V: power-down stays asserted (EN) | at most 0.3 V | 0.076792 V | slow_cold vdd=3.6 sample 1 | met on the schematic |
-| AVDD ramped with DVDD at 0 V: the output switch stays open | at most 0.3 V | 0.012589 V | slow_cold vdd=3.6 sample 4 | met on the schematic |
-| AVDD ramped with DVDD at 0 V: VOUT stays near VSS | at most 10 mV | 0.18538 mV | slow_cold vdd=3.6 sample 2 | met on the schematic |
-| AVDD ramped with DVDD at 0 V: AVDD and reference current after the ramp | at most 200 nA | 82.124 nA | fast_hot vdd=3.6 sample 2 | met on the schematic |
-| AVDD ramped slowly through the bias-good trip at code 255: VOUT within 0.5 LSB of its value at 3.0 V wherever BGOOD, and so READY, can be high | at most 0.5 LSB | 0.21382 LSB | slow_cold | met on the schematic |
-| BGOOD rises below the lowest AVDD on a 1 ms ramp | at most 3 V | 2.7928 V | slow_hot | met on the schematic |
-| BGOOD rises above the AVDD at which a code-255 input stage has its tail current | at least 0 V | 0.094488 V | slow_cold | met on the schematic |
-| \|DNL\| over all codes of the extracted core | at most 0.5 LSB | 0.018189 LSB | slow_hot sample 4 | met |
+| AVDD ramped to 3.6 V in 10 us with DVDD at 0 V: power-down stays asserted (EN) | at most 0.3 V | 0.20228 V | slow_cold vdd=3.6 sample 1 | met on the schematic |
+| AVDD ramped with DVDD at 0 V: the output switch stays open | at most 0.3 V | 0.024891 V | slow_cold vdd=3.6 sample 4 | met on the schematic |
+| AVDD ramped with DVDD at 0 V: VOUT stays near VSS | at most 10 mV | 0.18925 mV | slow_cold vdd=3.6 sample 2 | met on the schematic |
+| AVDD ramped with DVDD at 0 V: AVDD and reference current after the ramp | at most 200 nA | 96.299 nA | fast_hot vdd=3.6 sample 2 | met on the schematic |
+| references up with AVDD and DVDD at 0 V: VREFH current | at most 1 uA | 0.0013802 uA | fast_hot | met on the schematic |
+| references up with AVDD and DVDD at 0 V: VREFL current | at most 1 uA | 0.00024591 uA | fast_hot | met on the schematic |
+| AVDD ramped slowly through the bias-good trip at code 255: VOUT within 0.5 LSB of its value at 3.0 V wherever BGOOD, and so READY, can be high | at most 0.5 LSB | 0.097684 LSB | slow_cold | met on the schematic |
+| BGOOD rises below the lowest AVDD on a 1 ms ramp | at most 3 V | 2.796 V | slow_hot | met on the schematic |
+| BGOOD rises above the AVDD at which a code-255 input stage has its tail current | at least 0 V | 0.097407 V | slow_cold | met on the schematic |
+| \|DNL\| over all codes of the extracted core | at most 0.5 LSB | 0.022013 LSB | slow_hot sample 4 | met |
 
 ### Simulator options
 
@@ -93,32 +109,41 @@ Every simulation runs with the gear method, reltol 1e-4 and 0.5 fF from every no
 
 ### Run time
 
-The `.ci/run` above took 28.1 minutes of wall time on 8 cores. The macro's rows took 21.6 minutes (about 169 CPU-minutes) and its four faults 6.2 minutes, and the build, the unit tests and the core's configuration (DRC, LVS, extraction and the core bench, which ran beside the macro) the rest. The table gives each bench's runs, taken from the start and end times of each run, each ngspice run on one thread.
+The `.ci/run` above took 31.9 minutes of wall time on 8 cores, against the 30 minutes that the project aims at: the macro's rows 22.9 minutes (about 174 CPU-minutes), its six faults 8.4 minutes (about 31 CPU-minutes), and the build, the unit tests and the core's configuration (which ran beside the macro) the rest. With the faults that is about 205 CPU-minutes, against the 160 aimed at, so a machine with 2 cores would take about 1.7 hours. The table gives each bench's runs in that run, taken from the start and end times of each run folder, each ngspice run on one thread.
 
 | Bench | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|
-| wake | 10 | 44.9 | 4.7 |
-| function | 4 | 23.7 | 6.3 |
-| power | 5 | 20.5 | 4.2 |
-| midcode | 120 | 15.2 | 0.3 |
-| decode_gap | 4 | 14.1 | 3.8 |
-| linearity | 20 | 10.9 | 0.8 |
-| model | 4 | 9.7 | 2.9 |
-| supplies_modes | 1 | 9.1 | 9.1 |
-| supplies_dvdd_absent | 20 | 7.1 | 0.5 |
-| settle | 5 | 4.3 | 0.9 |
-| startup | 4 | 4.2 | 1.1 |
-| flow (OpenROAD on 2 threads) | 1 | 1.7 | 0.9 |
-| decode | 4 | 1.3 | 0.4 |
-| bias_headroom | 4 | 1.0 | 0.3 |
-| supplies_ramp | 1 | 0.5 | 0.5 |
+| function | 4 | 33.5 | 8.6 |
+| wake | 10 | 31.4 | 3.6 |
+| midcode | 120 | 16.4 | 0.2 |
+| power | 5 | 15.8 | 3.3 |
+| glitch | 3 | 13.2 | 4.5 |
+| supplies_modes | 1 | 10.1 | 10.1 |
+| linearity | 20 | 9.5 | 0.8 |
+| model | 4 | 7.9 | 2.3 |
+| decode_gap | 2 | 7.5 | 4.1 |
+| settle | 5 | 7.1 | 1.5 |
+| startup | 4 | 5.3 | 1.4 |
+| supplies_dvdd_absent | 10 | 4.3 | 0.6 |
+| linearity_path | 1 | 3.9 | 3.9 |
+| decode | 4 | 1.8 | 0.5 |
+| bias_headroom | 4 | 1.3 | 0.3 |
+| glitch_mid | 1 | 1.2 | 1.2 |
+| flow (OpenROAD on 2 threads) | 1 | 0.7 | 0.7 |
+| supplies_refs | 4 | 0.7 | 0.2 |
+| supplies_ramp | 1 | 0.6 | 0.6 |
+| psrr | 4 | 0.4 | 0.1 |
 | stability | 5 | 0.4 | 0.1 |
-| logic (Icarus) | 1 | under 0.1 | under 0.1 |
-| planted fault, rows 8 and 9 (function at typical) | 1 | 6.1 | 6.1 |
-| planted fault, columns 0 and 1 (model at every corner) | 4 | 10.0 | 2.8 |
-| planted fault, rows 8 and 9 at DC (decode) | 4 | 1.5 | 0.4 |
+| oneshot | 4 | 0.2 | 0.1 |
+| logic (Icarus) | 1 | 0.0 | 0.0 |
+| planted fault converter_rows_5_6_swapped (linearity_path) | 1 | 4.1 | 4.1 |
+| planted fault decoder_rows_8_9_swapped (function) | 1 | 8.3 | 8.3 |
+| planted fault decoder_rows_8_9_swapped_at_dc (decode) | 4 | 3.6 | 1.0 |
+| planted fault deglitch_pulldown_on_hold (glitch_mid) | 1 | 1.3 | 1.3 |
+| planted fault model_columns_0_1_swapped (model) | 4 | 14.0 | 4.4 |
+| planted fault sequencer_count_seven (logic) | 1 | 0.0 | 0.0 |
 
-The clocked benches (wake, power, function, supplies_modes) take steps of at most 5 ns where the logic switches, and every node carries 0.5 fF of wiring (see the design notes), which makes them the longest. The runs are queued in row order, so the 9.1-minute supplies_modes run, a row of the project's own, starts after the locked rows' runs and sets the end of the macro's rows.
+The clocked benches (function, wake, power, supplies_modes) take steps of at most 5 ns where the logic switches, and the function bench keeps that step through the 13.6 us after its clock stops; every node carries 0.5 fF of wiring (see Simulator options). The glitch bench runs at fast_hot only, in three runs of five row boundaries, and make glitch runs it at every corner. The runs are queued in row order, the locked rows first, so the project's rows with the longest runs (supplies_modes, linearity_path, glitch) come first among the project's own.
 
 ## Benches
 
