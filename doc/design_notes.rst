@@ -170,7 +170,7 @@ Time step too small as the one-shot tripped, again
 
 The wake-up at slow_hot stopped as BGOOD regenerated
    The whole run of 7095e5d (.ci/run on a clean clone) met every row but one: the wake-up at slow_hot stopped with a time step too small at 2.213 us, 213 ns after the release of PD, on pd, the first node of that deck not tied to a source. The solver had been taking its largest steps of 5 ns; in the last of them the bias-good comparator's H rose from 1.24 to 1.28 V and GB fell from 2.51 to 2.30 V, while the bias and the buffer started. GB feeds back onto H through MN11 for the comparator's hysteresis, so H and GB regenerate together, and both carried 5 fF wire estimates (H 5 fF, GB 5 fF, HX 2 fF). The same deck passed at 1d77253, before the one-shot's changes, which moved every time step of the run; the one-shot fires at the release of PD.
-   H now carries 19 fF, a MIM capacitor that includes its wire, like TRIP in the one-shot. A copy of the stopped deck with it ran to its end (signoff's run folder of 7095e5d, slow_hot, with cells.spice edited), and the whole run of 36c67ce completed every run. The comparator's trip levels are set at DC and do not move, but H is driven by currents of about 1 uA, so the capacitor slows BGOOD's fall on a fast fall of AVDD: on the 1 us fall of supplies_modes at slow_cold READY now falls 504 ns into the fall, at 2.09 V, against 418 ns and 2.25 V before, and VOUT is 6.22 LSB below code 200 when it does, against 4.80 LSB (modes_ready_error, whole runs of 36c67ce and 7095e5d). That row was already open; the price is written into its pending reason. GB, driven by the minimum logic gates at tens of uA, would take the same capacitor with about 1 ns of delay, and is the next trial, which needs a whole run of its own.
+   H now carries 19 fF, a MIM capacitor that includes its wire, like TRIP in the one-shot. A copy of the stopped deck with it ran to its end (signoff's run folder of 7095e5d, slow_hot, with cells.spice edited), and the whole run of 36c67ce completed every run. The comparator's trip levels are set at DC and do not move, but H is driven by currents of about 1 uA, so the capacitor slows BGOOD's fall on a fast fall of AVDD: on the 1 us fall of supplies_modes at slow_cold READY now falls 504 ns into the fall, at 2.09 V, against 418 ns and 2.25 V before, and VOUT is 6.22 LSB below code 200 when it does, against 4.80 LSB (modes_ready_error, whole runs of 36c67ce and 7095e5d). At the wake-up BGOOD now comes 0.18 to 0.33 us after the release of PD, against 0.10 to 0.18 us, so at slow_cold and slow_hot SWEN and READY land one clock cycle later and the wake-up takes 3.04 and 3.34 us there, against 2.79 and 3.09 us (wake, limit 10 us). The falling row was already open; its price is written into its pending reason. GB, driven by the minimum logic gates at tens of uA, would take the same capacitor with about 1 ns of delay, and is the next trial, which needs a whole run of its own.
 
 Glitch bench over its time budget
    The glitch bench took 17 to 21 CPU-minutes a corner (typical, slow_cold, slow_hot, fast_hot) in the whole run at 1d77253, against the 2.5 planned. Each code change costs about 200 time points within 20 ns of its edge, where the shifters' latches, the detector and the decoder switch in steps of 10 to 20 ps. A run of the mid-scale deck (glitch_mid, typical, with rusage) has 11,069 circuit equations, most of them the internal nodes of the kit's MOSFET subcircuits, takes 5.1 Newton iterations a time point with a quarter of the time points rejected, and spends 72 % of its time loading the devices and 20 % factoring. The 30 measured steps need 14 jumps between boundaries, so the 44 code changes and the wake-up make about 14,000 points whatever the spacing.

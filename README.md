@@ -7,7 +7,7 @@ Its headline figures are an untrimmed mid-code error within 6 mV, guaranteed mon
 
 Two techniques set pulvid apart:
 
-- **The output switch is the load-isolation resistor.** The buffer takes its feedback at VFB, ahead of the output transmission gate, so the switch's 1 to 3 kohm isolates the 20 pF load from the loop and adds a left-half-plane zero with it. A class-AB output stage gives both edges far more than its 23 uA quiescent current, and a 3.0 pF Miller capacitor with a 14 uA tail settles a full-scale step in about 0.5 us at typical.
+- **The output switch is the load-isolation resistor.** The buffer takes its feedback at VFB, ahead of the output transmission gate, so the switch's 1 to 3 kohm isolates the 20 pF load from the loop and adds a left-half-plane zero with it. A class-AB output stage gives both edges far more than its 23 uA quiescent current, and a 3.0 pF Miller capacitor with a 14 uA tail settles a full-scale step in about 0.6 us at typical, the hold after the code change included.
 - **The wake-up is gated by the bias itself.** The bias reports BGOOD once its current is up and AVDD has headroom for the input pair at code 255. The sequencer counts eight CLK cycles only after PD is released and BGOOD is high, closes the switch, and raises READY four cycles later, so the switch never closes on an unbiased buffer and READY never rises on a slewing output. PD and SWEN pass through fail-safe level shifters, so a missing DVDD holds the macro in power-down with the switch open.
 
 Beyond the specification, single-code steps are deglitched by the output switch: a change of any code bit, seen after the code level shifters, fires a one-shot that opens the switch for 219 to 332 ns with the pull-down off, so the 20 pF load holds VOUT while the column lines recharge and VFB settles. A step across a row boundary moves VOUT at most 0.063 LSB against its direction (make glitch, fast_hot), where it moved up to 1.9 LSB without the hold. The chip ramps the setpoint by stepping D no faster than one code every 500 ns (the datasheet's "Ramping the setpoint").
