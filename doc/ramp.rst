@@ -16,11 +16,11 @@ The analog section without the sequencer, run by make ramp at the four corners, 
      - none
    * - ramp
      - slow_cold
-     - fast_close_at = 7.6673e-06, fast_end_v = 0.83098, slow_128_v = 0.79933, slow_121_v = 0.77202, fast_closed_after_us = 4.0673, fast_end_error_lsb = -0.067968, slow_128_error_lsb = -0.17254, slow_121_error_lsb = -0.16342
+     - fast_close_at = 7.6673e-06, fast_end_v = 0.83098, slow_128_v = 0.79933, slow_121_v = 0.77202, fast_closed_after_us = 4.0673, fast_end_error_lsb = -0.067968, slow_128_error_lsb = -0.17236, slow_121_error_lsb = -0.16324
      - none
    * - ramp
      - slow_hot
-     - fast_close_at = 7.6837e-06, fast_end_v = 0.83083, slow_128_v = 0.7998, slow_121_v = 0.7725, fast_closed_after_us = 4.0837, fast_end_error_lsb = -0.10732, slow_128_error_lsb = -0.050688, slow_121_error_lsb = -0.040768
+     - fast_close_at = 7.6837e-06, fast_end_v = 0.83083, slow_128_v = 0.7998, slow_121_v = 0.7725, fast_closed_after_us = 4.0837, fast_end_error_lsb = -0.10732, slow_128_error_lsb = -0.050688, slow_121_error_lsb = -0.040794
      - none
    * - ramp
      - fast_hot
