@@ -171,9 +171,9 @@ The five mismatch samples at slow_cold woke within 3.013 to 3.179 us, with READY
 
 PD asserted or BGOOD falling (for example when AVDD dips below the bias-good level) opens the switch and drops READY at once, and the next wake-up runs the whole sequence again.
 READY is not valid through a fast fall of AVDD.
-BGOOD falls only when AVDD is already 2.49 to 2.61 V (make modes, ready_dc), where the error at code 200 has grown to 0.41 to 0.48 LSB, and VOUT lags a falling AVDD by about 2.4 LSB for each V/us.
-On a fall of AVDD by 1.8 V in 1 us while READY is high, READY stays high for about 0.4 us while VOUT goes @FALL@ below code 200 (make modes, modes_fall, doc/modes.rst).
-No rate of fall keeps READY within 0.5 LSB at slow_cold or slow_hot, and at typical and fast_hot only falls slower than about 0.01 V/us do, so a chip that must know when VOUT leaves its code on a brown-out needs its own supervisor of AVDD; the row that asks for READY to stay valid stands open in signoff/pending (modes_ready_error).
+BGOOD falls only when AVDD is already down to 2.49 to 2.61 V, where the error at code 200 is 0.25 to 0.28 LSB with ideal references (make modes, ready_dc), and VOUT lags a falling AVDD by about 2.4 LSB for each V/us (design notes, from earlier runs).
+On a fall of AVDD to 1.2 V in 1 us while READY is high, READY stays high for 0.43 to 0.58 us into the fall while VOUT goes 4.89 to 6.22 LSB below code 200 (make modes, modes_fall: typical 5.10, slow_cold 6.22, slow_hot 4.89, fast_hot 5.10 LSB; doc/modes.rst).
+By those two figures only falls slower than about 0.1 V/us would keep VOUT within 0.5 LSB while READY is high, and no such fall has been run on this circuit, so a chip that must know when VOUT leaves its code on a brown-out needs its own supervisor of AVDD; the row that asks for READY to stay valid stands open in signoff/pending (modes_ready_error).
 A 300 ns power-down pulse during the count restarts the count, and an AVDD dip to 1.2 V while active holds VOUT at VSS with READY low until AVDD returns; these cases are rows of the table below.
 
 Specification
