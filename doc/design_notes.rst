@@ -210,7 +210,6 @@ READY stays high through a fall of AVDD (open)
    With AVDD falling from 3.0 to 1.2 V in 1 us while active, READY stayed high for 0.42 us into the fall while VOUT went 4.98 LSB below code 200 (modes_fall, slow_cold), and the READY check of supplies_modes had left that window out. On a fall of 0.1 V/us READY fell only at 2.44 V, with VOUT 0.83 LSB low (modes_fall, slow_cold, avdd_fall=0.1).
    Two errors add up. VOUT lags a falling supply by about 2.4 LSB for each V/us (modes_fall at 0.1 V/us, slow_cold and slow_hot), and its static error at code 200 grows as AVDD falls, from 0.19 LSB at 3.0 V to 0.35 LSB at 2.6 V and 0.55 LSB at 2.45 V (ready_dc, slow_cold, ideal references; the bench's 54 ohm references add about 0.05 LSB). The bias-good comparator has 0.16 V of hysteresis, so BGOOD falls at 2.49, 2.61, 2.50 and 2.58 V (ready_dc at slow_cold, slow_hot, typical and fast_hot), where the static error alone is 0.41 to 0.48 LSB. No rate of fall keeps READY valid at slow_cold or slow_hot, and at typical and fast_hot only falls below about 0.01 V/us would. A READY that falls ahead of VOUT on the 1 us fall would need a detector of the supply's slope that trips within about 30 ns, and a regulator's ripple would trip it as well.
    A trial with the hysteresis cut to about 20 mV (MN10 1.3 um wide, MN12 60 um long in pulvid_bias) moved the falling trip to 2.59, 2.79, 2.63 and 2.77 V, with 0.33 to 0.38 LSB of static error there (ready_dc), and kept the bias rows (startup 0.15 us, headroom_trip 2.81 V, headroom_margin 0.12 V, at the four corners). That would leave READY valid up to about 0.02 V/us. A supplies_modes run with that fall, at 0.02 V/us from 9 us to 2.5 V with the clock stopped while READY was high, then stopped at slow_cold, with KLU and without it, at 30.4 us (on pd and on the SWEN shifter's INB), when AVDD had just reached the new trip and before READY fell. With little hysteresis left the comparator hardly regenerates, so BGOOD crosses slowly. That trial ran before BGOOD_N was squared up (previous entry) and was not repeated, and the hysteresis was not changed, since pulvid_bias is being changed for its power-down clamps. modes_ready_error stands in the pending list until the smaller hysteresis is taken up and shown with a slow fall at every corner. supplies_modes keeps its 1 us fall, and the READY check covers the whole run.
-
    Run again by make modes on the circuit of 36c67ce (with the NMOS cut switches, the hold and the 19 fF on H), ready_dc gives the same falling trips, 2.49 to 2.61 V, but a static error there of 0.25 to 0.28 LSB with ideal references, and the 1 us fall leaves 4.89 to 6.22 LSB while READY is high (doc/modes.rst). With the smaller static error a fall slower than about 0.1 V/us might keep READY valid even with the present hysteresis; that has not been run, and the row stays open.
 
 Power-down current read 9 nA high through the node shunts
