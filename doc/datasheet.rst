@@ -164,7 +164,7 @@ The table gives the times from the release of PD at code 200, from the wake benc
      - -0.21 LSB
      - -0.14 LSB
 
-BGOOD rises 0.18 to 0.33 us after the release; at slow_cold and slow_hot it comes after the CLK edge that the other corners catch, so SWEN and READY land one cycle later there. With other phases of CLK against PD they move by less than one cycle: at slow_cold and four phases 62.5 ns apart, SWEN came 2.439 to 2.626 us and VOUT was within 0.5 LSB 2.724 to 2.912 us after the release (doc/modes.rst).
+BGOOD rises 0.18 to 0.33 us after the release; at slow_cold and slow_hot it comes after the CLK edge that the other corners catch, so SWEN and READY land one cycle later there. With other phases of CLK against PD they move by less than one cycle: at slow_cold and four phases 62.5 ns apart, SWEN came 2.564 to 2.751 us and VOUT was within 0.5 LSB 2.856 to 3.044 us after the release (make modes, doc/modes.rst).
 The five mismatch samples at slow_cold woke within 3.013 to 3.179 us, with READY errors of -0.007 to -0.624 LSB against the code, which are each sample's static error: against its own settled value VOUT was within 0.003 LSB when READY rose (wake_ready_settled). The READY error against the code is a row at the nominal corners only.
 
 .. image:: plots/wake.png
@@ -419,7 +419,7 @@ Longer runs are make targets whose results are committed beside this datasheet.
      - doc/crossings.rst
    * - ``make modes``
      - the supplies benches at the four corners, the 1 us AVDD fall at every corner, code steps in the count, a power-down pulse while active and CLK stopped after READY through a BGOOD dip at slow_cold, the bias-good trips at DC and the wake-up at four CLK phases at slow_cold
-     - @MODES@
+     - 27 runs; supplies_dvdd_absent at typical stopped with a time step too small on the AVDD ramp (open in signoff/pending); every other run completed, and every row was met but modes_ready_error (open) at the four corners
      - doc/modes.rst
    * - ``make glitch``
      - the glitch bench at the four corners, in three runs of five row boundaries each

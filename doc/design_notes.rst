@@ -241,6 +241,9 @@ make modes lost its DC bench to a port change
    The run of make modes on this tree failed ready_dc at every corner: its deck still wired pulvid_dac without the PULL port that the pull-down got when the hold came in, so ngspice found too few nodes. Only make modes runs that deck, so CI did not see it.
    The deck now ties PULL low beside SWEN high, and make modes was run again.
 
+DVDD-absent ramp stopped at typical (open)
+   The run of make modes on the circuit of 36c67ce stopped supplies_dvdd_absent at typical (nominal devices, AVDD ramped to 3.3 V in 10 us with DVDD at 0 V) with a time step too small at 1.954 us, when AVDD was at 0.64 V, on vrefh, the first node of that deck not tied to a source; the largest step there is 50 ns. The same bench completed at slow_cold, slow_hot and fast_hot in that make modes, and at slow_cold and fast_hot with five mismatch samples each in CI. The solver had been taking steps of 23 to 30 ns through the ramp; which nodes moved in the failing step was not read out before this stop ended, so the cause is not found, and the row stands in signoff/pending under the modes configuration.
+
 Model, logic and flow
 ---------------------
 
