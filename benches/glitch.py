@@ -204,6 +204,8 @@ def main():
                     raise MeasureError(f"boundaries {arguments.boundaries!r} are not row boundaries")
             post_glitch(Path(arguments.folder), arguments.schedule, arguments.low, arguments.high, boundaries)
         else:
+            if arguments.boundaries is not None:
+                raise MeasureError("--boundaries goes with --schedule; a part knows its own boundaries")
             # signoff hands a row's value on as a number, which --at may turn into 2.0
             try:
                 part = float(arguments.part)

@@ -18,6 +18,14 @@ def instants():
     return found
 
 
+def replaced(pattern, new, text, flags=0):
+    """text with pattern replaced once; oneshot.sp must still hold what this generator edits."""
+    result, count = re.subn(pattern, new, text, count=1, flags=flags)
+    if count != 1:
+        raise SystemExit(f"oneshot_stress: benches/oneshot.sp no longer matches {pattern!r}")
+    return result
+
+
 def deck():
     base = (ROOT / "oneshot.sp").read_text()
     points, level = ["0 0"], 0
@@ -27,13 +35,13 @@ def deck():
         after = "{dvdd}" if level else "0"
         points.append(f"{moment:.6g} {before} {moment + 1e-9:.6g} {after}")
     end = instants()[-1] + 0.6e-6
-    text = base.replace("pulvid hold after a code change", "pulvid one-shot through 120 code edges, typed out by benches/oneshot_stress.py")
-    text = re.sub(r"\* bit 0 rises at 0.1 us.*?\n\* hold, which restarts it; ",
+    text = replaced("pulvid hold after a code change", "pulvid one-shot through 120 code edges, typed out by benches/oneshot_stress.py", base)
+    text = replaced(r"\* bit 0 rises at 0.1 us.*?\n\* hold, which restarts it; ",
                   "* bit 0 toggles 120 times, 0.4 to 0.53 us apart at uneven spacings, so that the trips fall at many\n"
                   "* phases of the solver's steps; ", text, flags=re.S)
-    text = re.sub(r"^VD0 .*$", "VD0 d0_src 0 PWL(" + " ".join(points) + ")", text, flags=re.M)
-    text = re.sub(r"^\.tran .*$", f".tran 2n {end * 1e6:.3f}u 0 20n", text, flags=re.M)
-    text = re.sub(r"\.control.*\.endc", "* every hold must end: the switch closes for the last time after the last edge\n"
+    text = replaced(r"^VD0 .*$", "VD0 d0_src 0 PWL(" + " ".join(points) + ")", text, flags=re.M)
+    text = replaced(r"^\.tran .*$", f".tran 2n {end * 1e6:.3f}u 0 20n", text, flags=re.M)
+    text = replaced(r"\.control.*\.endc", "* every hold must end: the switch closes for the last time after the last edge\n"
                   ".control\nrun\nlet half = v(avdd)[0] / 2\n"
                   f"meas tran last_close when v(tg_h)=$&half rise={EDGES}\nlet last_close_us = last_close * 1e6\n"
                   "print last_close_us\n.endc", text, flags=re.S)

@@ -242,7 +242,7 @@ make modes lost its DC bench to a port change
    The deck now ties PULL low beside SWEN high, and make modes was run again.
 
 DVDD-absent ramp stopped at typical (open)
-   The run of make modes on the circuit of 36c67ce stopped supplies_dvdd_absent at typical (nominal devices, AVDD ramped to 3.3 V in 10 us with DVDD at 0 V) with a time step too small at 1.954 us, when AVDD was at 0.64 V, on vrefh, the first node of that deck not tied to a source; the largest step there is 50 ns. The same bench completed at slow_cold, slow_hot and fast_hot in that make modes, and at slow_cold and fast_hot with five mismatch samples each in CI. The solver had been taking steps of 23 to 30 ns through the ramp; which nodes moved in the failing step was not read out before this stop ended, so the cause is not found, and the row stands in signoff/pending under the modes configuration.
+   The run of make modes on the circuit of 36c67ce stopped supplies_dvdd_absent at typical (nominal devices, AVDD ramped to 3.3 V in 10 us with DVDD at 0 V) with a time step too small at 1.954 us, when AVDD was at 0.64 V, on vrefh, the first node of that deck not tied to a source; the largest step there is 50 ns. The same bench completed at slow_cold, slow_hot and fast_hot in that make modes, and at slow_cold and fast_hot with five mismatch samples each in CI. The solver had been taking steps of 23 to 30 ns through the ramp. Read out from a copy of the deck, the nodes that moved most in the last steps were the inner nodes of the fail-safe shifters' two stacks of 0.3 by 100 um devices (pulvid_lshift_fs, PD and SWEN): PU1 fell to -0.95 V, below VSS, and HOLD3 rose to 1.86 V, above AVDD, while every device of those stacks was still below threshold. Those nodes hang between off devices with only junction leakage, so at 27 C and AVDD below a threshold they are all but floating, the kind of node that the review's T6 asked to give a DC path; in power-down with AVDD up they are held, which is why the earlier clamps did not reach them. The mend, a path for the stacks' inner nodes while AVDD ramps (or one device in place of each stack of four), changes the fail-safe cell and needs make failsafe and a whole run again, so it was not made in this stop, and the row stands in signoff/pending under the modes configuration.
 
 Model, logic and flow
 ---------------------

@@ -198,6 +198,9 @@ class Figures(unittest.TestCase):
         self.assertIn("glitch_lsb = 0.25", result.stdout)
         for wrong in ([], ["--boundaries", "128,144"], ["--boundaries", "120"], ["--boundaries", "x"]):
             self.assertNotEqual(subprocess.run(command + wrong, capture_output=True, text=True).returncode, 0)
+        part_with_boundaries = [sys.executable, str(ROOT / "benches" / "glitch.py"), "--folder", str(self.path),
+                                "--part", "2", "--boundaries", "128"]
+        self.assertNotEqual(subprocess.run(part_with_boundaries, capture_output=True, text=True).returncode, 0)
 
     def test_garbled_schedule_fails(self):
         for text in ("0:15,1e-6", "0:15,1e-6:sixteen", "1e-6:15,2e-6:16", "0:15,2e-6:16,1e-6:15", "0:15,1e-6:256"):

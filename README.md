@@ -10,7 +10,7 @@ Two techniques set pulvid apart:
 - **The output switch is the load-isolation resistor.** The buffer takes its feedback at VFB, ahead of the output transmission gate, so the switch's 1 to 3 kohm isolates the 20 pF load from the loop and adds a left-half-plane zero with it. A class-AB output stage gives both edges far more than its 23 uA quiescent current, and a 3.0 pF Miller capacitor with a 14 uA tail settles a full-scale step in about 0.6 us at typical, the hold after the code change included.
 - **The wake-up is gated by the bias itself.** The bias reports BGOOD once its current is up and AVDD has headroom for the input pair at code 255. The sequencer counts eight CLK cycles only after PD is released and BGOOD is high, closes the switch, and raises READY four cycles later, so the switch never closes on an unbiased buffer and READY never rises on a slewing output. PD and SWEN pass through fail-safe level shifters, so a missing DVDD holds the macro in power-down with the switch open.
 
-Beyond the specification, single-code steps are deglitched by the output switch: a change of any code bit, seen after the code level shifters, fires a one-shot that opens the switch for 219 to 332 ns with the pull-down off, so the 20 pF load holds VOUT while the column lines recharge and VFB settles. A step across a row boundary moves VOUT at most 0.063 LSB against its direction (make glitch, fast_hot), where it moved up to 1.9 LSB without the hold. The chip ramps the setpoint by stepping D no faster than one code every 500 ns (the datasheet's "Ramping the setpoint").
+Beyond the specification, single-code steps are deglitched by the output switch: a change of any code bit, seen after the code level shifters, fires a one-shot that opens the switch for 219 to 332 ns (oneshot row, run of 36c67ce) with the pull-down off, so the 20 pF load holds VOUT while the column lines recharge and VFB settles. A step across a row boundary moves VOUT at most 0.063 LSB against its direction (fast_hot, in CI and in make glitch on the circuit of 36c67ce), where it moved up to 1.9 LSB without the hold. The chip ramps the setpoint by stepping D no faster than one code every 500 ns (the datasheet's "Ramping the setpoint").
 
 The tap matrix switches break before they make: the decoder's predecode gates fall fast and rise 5 to 14 ns late, so the string is never shorted through two selects. In power-down the decoder selects code 0 and only the top cut switch opens, so the string, the column lines and TAP rest at VREFL. The string and matrix are drawn in Magic, and every macro bench simulates the extracted core. The 16 rows of the serpentine are placed in an order that cuts the INL from a linear gradient across the rows (along y) eightfold, from 0.046 LSB for rows in string order to 0.0058 LSB at 1 %/mm. Along a row (x) the serpentine itself folds every row back on the one before, which leaves 0.0019 LSB at 1 %/mm, and the row order does not change that figure (`scripts/gradient_inl.py` on the drawn placement, run by `make test`).
 
