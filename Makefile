@@ -81,14 +81,14 @@ core-rules: layout
 	$(PYTHON) scripts/gradient_inl.py build/layout/pulvid_core_units.txt
 
 # each block's shortest bench and the macro's settle, wake and linearity at the crossings, outside CI
-CROSSINGS := fast_cold,fast_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,typical_bcs,typical_wcs
+CROSSINGS := fast_cold,fast_hot_low,slow_hot_bcs,sf_cold,sf_hot,fs_cold,fs_hot,typical_bcs,typical_wcs
 crossings: all
 	$(PYTHON) scripts/crossings.py signoff/crossings/crossings.toml doc/crossings.rst --jobs 6 \
 	  --title "Runs at the crossings" \
 	  --intro "Each block's shortest bench and the macro's settle, wake and linearity benches, run once at the crossings of the specification's ranges by make crossings, nominal devices, schematic blocks with the extracted core." \
 	  --runs lshift:$(CROSSINGS),shifter_sf,shifter_ss lshift_failsafe:$(CROSSINGS),shifter_sf,shifter_ss \
 	  lshift_down:$(CROSSINGS) decode:$(CROSSINGS) decode_gap:$(CROSSINGS) core:$(CROSSINGS) \
-	  startup:$(CROSSINGS) buffer_dc:$(CROSSINGS) buffer_settle:$(CROSSINGS) stability:$(CROSSINGS) seq:$(CROSSINGS) \
+	  startup:$(CROSSINGS) bias_headroom:$(CROSSINGS) buffer_dc:$(CROSSINGS) buffer_settle:$(CROSSINGS) stability:$(CROSSINGS) seq:$(CROSSINGS) \
 	  settle:$(CROSSINGS) wake:$(CROSSINGS) linearity:$(CROSSINGS)
 
 # the mode changes at every corner, outside CI

@@ -1,14 +1,18 @@
 bias headroom trip on a slow supply ramp
 
-* supply up in 1 ms and down in 1 ms
-VAVDD avdd 0 PWL(0 0 10u 0 1010u {vdd} 1100u {vdd} 2100u 0)
+* supply up to the corner's level in 1 ms, held 90 us, on to 3.6 V at the same rate, down in 1 ms
+* The climb past the corner's level times the trip of a part that stays low there.
+.param tclimb = {1101u + (3.6 - vdd) * 1m / vdd}
+.param ttop = {tclimb + 90u}
+.param tend = {ttop + 1m}
+VAVDD avdd 0 PWL(0 0 10u 0 1010u {vdd} 1100u {vdd} {tclimb} 3.6 {ttop} 3.6 {tend} 0)
 VIDD avdd avdd_dut 0
 VREFH refh_src 0 1.3
 XRREFH refh_src vrefh 0 rppd w=10u l=1.8u b=0 m=1
 XCREFH vrefh 0 cap_cmim w=57.7u l=57.7u m=1
 
 * enable follows the supply
-VEN en_src 0 PWL(0 0 10u 0 1010u {vdd} 1100u {vdd} 2100u 0)
+VEN en_src 0 PWL(0 0 10u 0 1010u {vdd} 1100u {vdd} {tclimb} 3.6 {ttop} 3.6 {tend} 0)
 VENB enb_src 0 0
 XREN en_src en 0 rppd w=1u l=7.5u m=1 b=0 $ 2 kohm source impedance
 XCEN en 0 cparasitic C=20f $ EN route estimate
@@ -33,7 +37,7 @@ XH gl bgood dvdd dvdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1 $ shifter input
 
 .control
 save v(avdd) v(bgood) i(VIB) i(VIT)
-tran 50n 2100u
+tran 200n 2400u
 echo transient done
 
 * settled bias current at the top of the ramp
@@ -56,11 +60,14 @@ meas tran ibias_avdd_v find v(avdd) at=$&tib
 meas tran min_avdd_v find v(avdd) at=$&ttl
 meas tran bgood_early_v max v(bgood) from=$&t1v to=$&ttl
 
+* BGOOD after 90 us at the corner's level
+meas tran bgood_top_v find v(bgood) at=1099u
+
 * BGOOD drop on the way down
 meas tran tbf when bdiff=0 fall=1 from=1100u
 meas tran bgood_fall_v find v(avdd) at=$&tbf
 let margin_v = bgood_avdd_v - min_avdd_v
 let hysteresis_v = bgood_avdd_v - bgood_fall_v
-print bgood_avdd_v ibias_avdd_v min_avdd_v margin_v bgood_fall_v hysteresis_v bgood_early_v
+print bgood_avdd_v ibias_avdd_v min_avdd_v margin_v bgood_top_v bgood_fall_v hysteresis_v bgood_early_v
 .endc
 .end
