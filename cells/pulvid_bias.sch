@@ -178,27 +178,27 @@ C {devices/lab_pin.sym} 420 1280 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 420 1250 0 0 {name=l84 lab=VSS}
 T {reference share, trips at 0.17 of bias} 460 1290 0 0 0.2 0.2 {}
 T {headroom check} -100 1410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MP7 w=1.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MP7 w=6u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l85 lab=AVDD}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l86 lab=VP}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l87 lab=T}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l88 lab=AVDD}
-T {replica tail, 2x buffer tail density} 60 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R5 w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {replica tail, 2x buffer tail density, 1.9 uA so that H charges within 0.2 us of the start} 60 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R5 w=0.5u l=140u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l89 lab=T}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l90 lab=TM}
-T {headroom margin, 0.1 V at 1 uA} 460 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=R6 w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {headroom margin, 0.17 V at the trip (typical)} 460 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=R6 w=0.5u l=140u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 1470 0 0 {name=l91 lab=TM}
 C {devices/lab_pin.sym} 800 1530 0 0 {name=l92 lab=TR}
 T {headroom margin} 860 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MP8 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MP8 w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l93 lab=TR}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l94 lab=VREFH}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l95 lab=H}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l96 lab=AVDD}
-T {replica pair, 5x buffer pair density} 1260 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MN10 w=1u l=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {replica pair at the buffer pair's density, so that its Vsg tracks the pair's over temperature} 1260 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MN10 w=2u l=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l97 lab=H}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l98 lab=VN}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l99 lab=VSS}
@@ -210,12 +210,12 @@ C {devices/lab_pin.sym} 1980 1500 0 0 {name=l102 lab=GB}
 C {devices/lab_pin.sym} 2020 1530 0 0 {name=l103 lab=HX}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l104 lab=VSS}
 T {minimum, switch only} 2060 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1750 0 0 {name=MN12 w=0.3u l=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1750 0 0 {name=MN12 w=0.6u l=18u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1720 0 0 {name=l105 lab=HX}
 C {devices/lab_pin.sym} -20 1750 0 0 {name=l106 lab=VN}
 C {devices/lab_pin.sym} 20 1780 0 0 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 20 1750 0 0 {name=l108 lab=VSS}
-T {adds 0.18 of replica, hysteresis} 60 1790 0 0 0.2 0.2 {}
+T {adds 0.09 of replica, hysteresis} 60 1790 0 0 0.2 0.2 {}
 T {BGOOD logic} -100 1910 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MP9 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 0 {name=l109 lab=AVDD}

@@ -110,6 +110,14 @@ Fall undershoot of 23 to 28 mV
    A full-scale fall to code 0 undershot by 27.5 mV at typical and 23.3 mV at slow_cold (settle), with a phase margin of 59.9 degrees at a 0.3 V input (stability, typical).
    Cc went from 2.2 to 3.0 pF. The margin at 0.3 V is 68.8 degrees, the undershoot 11.6 mV (typical) and 11.0 mV (slow_cold), and the slow_cold slew 2.7 and 2.9 V/us, which keeps the 2 V/us budget. Settling went from 0.57 to 0.67 us at slow_cold.
 
+Bias
+----
+
+Bias-good trip at 2.95 V at ss with bcs passives and 125 C
+   On a 1 ms ramp to 3.0 V the rising trip was 2.953 V with nominal devices, and over 30 mismatch samples its mean plus 3 sigma was 3.024 V, with one sample that never raised BGOOD at 3.0 V (pulvid_crossing, slow_hot_bcs, cd97614). The margin over the stand-in input stage ran from 0.10 V at slow_cold to 0.34 V there.
+   The replica pair device MP8 ran at about four times the buffer pair's current density, so its Vsg exceeded the pair's by an overdrive-sized term. Like the drop across R5 and R6, that term scales with the constant-gm bias, which rises with temperature and as rppd falls, so the margin tripled from the cold to the hot and low-resistance end.
+   MP8 now runs at the pair's density, and the replica carries twice the current through half the resistance, so that H charges sooner at the wake-up. The trip is 2.55 to 2.66 V at the corners with a margin of 0.065 to 0.15 V (bias_headroom), its mean plus 3 sigma at slow_hot_bcs is 2.873 V, and BGOOD rises 0.15 to 0.23 us after the release of PD, against 0.18 to 0.33 us before (wake). Of the 27 mV sigma at slow_hot_bcs, the beta multiplier's core (MP1, MP2, MN1, MN2 and R1 to R4) gives 27 mV on its own and the rest of the cell 5 mV, so larger comparator devices would not narrow it.
+
 Level shifters and sequencer
 ----------------------------
 
