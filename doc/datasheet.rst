@@ -17,6 +17,7 @@ Connecting the macro
 
 Supply the analog blocks from AVDD (3.0 to 3.6 V) and the code, PD and CLK pins from DVDD (1.08 to 1.32 V), with VSS common to both.
 AVDD, DVDD and the references may come up and go down in any order.
+READY does not watch the references, so bring VREFH and VREFL up before PD falls; with a reference absent READY can be high while VOUT is away from its code.
 While DVDD is absent, fail-safe level shifters hold the macro in power-down with the output switch open, so VOUT stays at VSS and AVDD draws no more than the power-down current (the DVDD-absent rows).
 While AVDD is absent the references may be up: both cut switches at the ends of the string are NMOS, so no junction at VREFH or VREFL conducts into AVDD, and with AVDD and DVDD at 0 V each reference pin draws at most 1.4 nA (VREFH, fast_hot) and 0.25 nA (VREFL, fast_hot) (the reference-current rows, at most 1 uA, at every corner).
 The macro wakes only with AVDD and DVDD within their ranges and PD low; see `Wake-up`_ for READY while AVDD falls.

@@ -2,7 +2,8 @@
 
 // pulvid real-number model
 
-// The defaults are the model bench's block figures at typical; INL_FILE takes the extracted core's taps.
+// The defaults are the typical figures of an earlier run (2afa763), not of this circuit: set them from
+// the datasheet's model table. INL_FILE takes the extracted core's taps.
 module pulvid #(
     parameter real   OFFSET_V           = -0.32e-3,
     parameter real   BUFFER_GAIN        = 1.0,

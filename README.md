@@ -209,7 +209,7 @@ Outside CI, `make crossings` runs each block's shortest bench and the macro's se
 iverilog -g2012 -o chip.vvp chip_tb.sv model/pulvid.sv rtl/pulvid_seq.sv
 ```
 
-Its defaults are the typical block figures of the model bench. For another corner, set OFFSET_V, BUFFER_GAIN, STRING_GAIN, the slew rates, TAU_NS and BGOOD_DELAY_US from the table in `doc/datasheet.rst`, and give INL_FILE a file of the 256 tap deviations in LSB, which the model bench writes as `inl.txt` in each of its run folders. The model holds VOUT at VSS in power-down and while the switch is open, wakes through the same synchroniser and count as the macro, and agreed with the transistors within 0.023 LSB at the 16 function codes in that run.
+Its defaults are the typical block figures of an earlier run (2afa763), not of this circuit, so at typical as at any other corner set OFFSET_V, BUFFER_GAIN, STRING_GAIN, the slew rates, TAU_NS and BGOOD_DELAY_US from the model table in `doc/datasheet.rst` and HOLD_NS from its hold times, and give INL_FILE a file of the 256 tap deviations in LSB, which the model bench writes as `inl.txt` in each of its run folders. The model holds VOUT at VSS in power-down and while the switch is open, wakes through the same synchroniser and count as the macro, and agreed with the transistors within 0.023 LSB at the 16 function codes in that run.
 
 
 ## Ports
