@@ -82,8 +82,9 @@ core-rules: layout
 
 # each block's shortest bench and the macro's settle, wake and linearity at the crossings, outside CI
 CROSSINGS := fast_cold,fast_hot_low,slow_hot_bcs,sf_cold,sf_hot,fs_cold,fs_hot,typical_bcs,typical_wcs
+CROSSINGS_JOBS ?= 6
 crossings: all
-	$(PYTHON) scripts/crossings.py signoff/crossings/crossings.toml doc/crossings.rst --jobs 6 \
+	$(PYTHON) scripts/crossings.py signoff/crossings/crossings.toml doc/crossings.rst --jobs $(CROSSINGS_JOBS) \
 	  --title "Runs at the crossings" \
 	  --intro "Each block's shortest bench and the macro's settle, wake and linearity benches, run once at the crossings of the specification's ranges by make crossings, nominal devices, schematic blocks with the extracted core." \
 	  --runs lshift:$(CROSSINGS),shifter_sf,shifter_ss lshift_failsafe:$(CROSSINGS),shifter_sf,shifter_ss \

@@ -118,6 +118,11 @@ Bias-good trip at 2.95 V at ss with bcs passives and 125 C
    The replica pair device MP8 ran at about four times the buffer pair's current density, so its Vsg exceeded the pair's by an overdrive-sized term. Like the drop across R5 and R6, that term scales with the constant-gm bias, which rises with temperature and as rppd falls, so the margin tripled from the cold to the hot and low-resistance end.
    MP8 now runs at the pair's density, and the replica carries twice the current through half the resistance, so that H charges sooner at the wake-up. The trip is 2.55 to 2.66 V at the corners with a margin of 0.065 to 0.15 V (bias_headroom), its mean plus 3 sigma at slow_hot_bcs is 2.873 V, and BGOOD rises 0.15 to 0.23 us after the release of PD, against 0.18 to 0.33 us before (wake). Of the 27 mV sigma at slow_hot_bcs, the beta multiplier's core (MP1, MP2, MN1, MN2 and R1 to R4) gives 27 mV on its own and the rest of the cell 5 mV, so larger comparator devices would not narrow it.
 
+Bias-good ramp stopped at fs hot
+   bias_headroom at fs, 3.0 V and 125 C stopped with a time step too small at 0.899 ms, AVDD at 2.668 V on the ramp, as H rose through 1.08 V and GB fell through 2.04 V (make crossings on 641dff1). The same deck ran through at largest steps of 50, 100 and 400 ns, and 1 of 78 runs of it stopped (13 corners and crossings, largest steps of 50 to 400 ns).
+   H and GB regenerate together through MN11, the hysteresis switch, and GB carried only a 5 fF estimate against H's 19 fF.
+   GB now carries a 19 fF MIM capacitor like H, and the same 78 runs all ran to their ends. As with the capacitors on TRIP and H, this makes the hard points rarer and is not a proof that none is left.
+
 Level shifters and sequencer
 ----------------------------
 
