@@ -286,10 +286,10 @@ C {sg13g2_pr/cap_cmim.sym} 1600 2500 0 0 {name=C5 model=cap_cmim w=3.6u l=3.6u m
 C {devices/lab_pin.sym} 1600 2470 0 0 {name=l149 lab=H}
 C {devices/lab_pin.sym} 1600 2530 0 0 {name=l150 lab=VSS}
 T {19 fF on H, wire included: its regeneration with GB takes a few ns; the wake-up at slow_hot stopped there with 5 fF (design notes)} 1660 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2500 0 0 {name=C6 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2000 2500 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2000 2470 0 0 {name=l151 lab=GB}
 C {devices/lab_pin.sym} 2000 2530 0 0 {name=l152 lab=VSS}
-T {19 fF on GB, wire included: GB and H regenerate together through MN11, and a slow ramp at fs hot stopped there with 5 fF (design notes)} 2060 2540 0 0 0.2 0.2 {}
+T {estimate, comparator node} 2060 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 2500 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2400 2470 0 0 {name=l153 lab=C}
 C {devices/lab_pin.sym} 2400 2530 0 0 {name=l154 lab=VSS}

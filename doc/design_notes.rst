@@ -118,10 +118,10 @@ Bias-good trip at 2.95 V at ss with bcs passives and 125 C
    The replica pair device MP8 ran at about four times the buffer pair's current density, so its Vsg exceeded the pair's by an overdrive-sized term. Like the drop across R5 and R6, that term scales with the constant-gm bias, which rises with temperature and as rppd falls, so the margin tripled from the cold to the hot and low-resistance end.
    MP8 now runs at the pair's density, and the replica carries twice the current through half the resistance, so that H charges sooner at the wake-up. The trip is 2.55 to 2.66 V at the corners with a margin of 0.065 to 0.15 V (bias_headroom), its mean plus 3 sigma at slow_hot_bcs is 2.873 V, and BGOOD rises 0.15 to 0.23 us after the release of PD, against 0.18 to 0.33 us before (wake). Of the 27 mV sigma at slow_hot_bcs, the beta multiplier's core (MP1, MP2, MN1, MN2 and R1 to R4) gives 27 mV on its own and the rest of the cell 5 mV, so larger comparator devices would not narrow it.
 
-Bias-good ramp stopped at fs hot
+Bias-good ramp stopped at fs hot (open)
    bias_headroom at fs, 3.0 V and 125 C stopped with a time step too small at 0.899 ms, AVDD at 2.668 V on the ramp, as H rose through 1.08 V and GB fell through 2.04 V (make crossings on 641dff1). The same deck ran through at largest steps of 50, 100 and 400 ns, and 1 of 78 runs of it stopped (13 corners and crossings, largest steps of 50 to 400 ns).
-   H and GB regenerate together through MN11, the hysteresis switch, and GB carried only a 5 fF estimate against H's 19 fF.
-   GB now carries a 19 fF MIM capacitor like H, and the same 78 runs all ran to their ends. As with the capacitors on TRIP and H, this makes the hard points rarer and is not a proof that none is left.
+   H and GB regenerate together through MN11, the hysteresis switch, and GB carries only a 5 fF estimate against H's 19 fF.
+   A 19 fF MIM capacitor on GB let all 78 runs end, but in the whole run of that circuit (89511ea) the DVDD-absent ramp at slow_cold, sample 2, stopped at 2.70 us, AVDD at 0.97 V, with the fail-safe shifters' stack nodes at -6.3 V (PU1) and +3.0 V (HOLD1) (see "DVDD-absent ramp stopped at typical"). The capacitor was taken out again, and the case at fs hot stands in signoff/pending.
 
 Level shifters and sequencer
 ----------------------------
@@ -255,7 +255,7 @@ make modes lost its DC bench to a port change
    The deck now ties PULL low beside SWEN high, and make modes was run again.
 
 DVDD-absent ramp stopped at typical (open)
-   The run of make modes on the circuit of 36c67ce stopped supplies_dvdd_absent at typical (nominal devices, AVDD ramped to 3.3 V in 10 us with DVDD at 0 V) with a time step too small at 1.954 us, when AVDD was at 0.64 V, on vrefh, the first node of that deck not tied to a source; the largest step there is 50 ns. The same bench completed at slow_cold, slow_hot and fast_hot in that make modes, and at slow_cold and fast_hot with five mismatch samples each in CI. The solver had been taking steps of 23 to 30 ns through the ramp. Read out from a copy of the deck, the nodes that moved most in the last steps were the inner nodes of the fail-safe shifters' two stacks of 0.3 by 100 um devices (pulvid_lshift_fs, PD and SWEN): PU1 fell to -0.95 V, below VSS, and HOLD3 rose to 1.86 V, above AVDD, while every device of those stacks was still below threshold. Those nodes hang between off devices with only junction leakage, so at 27 C and AVDD below a threshold they are all but floating, the kind of node that the review's T6 asked to give a DC path; in power-down with AVDD up they are held, which is why the earlier clamps did not reach them. The mend, a path for the stacks' inner nodes while AVDD ramps (or one device in place of each stack of four), changes the fail-safe cell and needs make failsafe and a whole run again, so it was not made in this stop, and the row stands in signoff/pending under the modes configuration.
+   The run of make modes on the circuit of 36c67ce stopped supplies_dvdd_absent at typical (nominal devices, AVDD ramped to 3.3 V in 10 us with DVDD at 0 V) with a time step too small at 1.954 us, when AVDD was at 0.64 V, on vrefh, the first node of that deck not tied to a source; the largest step there is 50 ns. The same bench completed at slow_cold, slow_hot and fast_hot in that make modes, and at slow_cold and fast_hot with five mismatch samples each in CI. The solver had been taking steps of 23 to 30 ns through the ramp. Read out from a copy of the deck, the nodes that moved most in the last steps were the inner nodes of the fail-safe shifters' two stacks of 0.3 by 100 um devices (pulvid_lshift_fs, PD and SWEN): PU1 fell to -0.95 V, below VSS, and HOLD3 rose to 1.86 V, above AVDD, while every device of those stacks was still below threshold. Those nodes hang between off devices with only junction leakage, so at 27 C and AVDD below a threshold they are all but floating, the kind of node that the review's T6 asked to give a DC path; in power-down with AVDD up they are held, which is why the earlier clamps did not reach them. A copy of the slow_cold deck of the whole run of 89511ea, sample 1, which ran to its end, shows the same swing at -40 C and larger: PU1 reached -6.4 V and HOLD1 +3.4 V as AVDD passed 0.8 to 1.4 V, and sample 2 of that run stopped there. The mend, a path for the stacks' inner nodes while AVDD ramps (or one device in place of each stack of four), changes the fail-safe cell and needs make failsafe and a whole run again, so it was not made in this stop, and the row stands in signoff/pending under the modes configuration.
 
 Model, logic and flow
 ---------------------

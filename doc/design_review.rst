@@ -89,8 +89,8 @@ Second review
    * - S2
      - During a slow AVDD ramp BGOOD rises near 1.4 V, long before the PMOS pair has headroom at code 255, so READY is high while VOUT is wrong.
      - serious
-     - BGOOD also needs a headroom check: a replica of the tail and pair with its gate on VREFH, tripping at 2.51 to 2.80 V with about 0.1 to 0.2 V of hysteresis.
-     - bias_headroom at the four corners and at sf and fs, 0.09 to 0.29 V above the lowest supply of a stand-in input stage. ramp_ready_error (supplies_ramp, slow_cold) in CI fails when READY is high while VOUT is more than 0.5 LSB from code 255; make modes runs it at every corner.
+     - BGOOD also needs a headroom check: a replica of the tail and pair with its gate on VREFH, the pair device at the pair's current density, tripping at 2.48 to 2.79 V over the corners and crossings with 0.065 to 0.12 V of hysteresis.
+     - bias_headroom at the four corners and in make crossings, 0.063 to 0.18 V above the lowest supply of a stand-in input stage. ramp_ready_error (supplies_ramp, slow_cold) in CI fails when READY is high while VOUT is more than 0.5 LSB from code 255; make modes runs it at every corner.
 
 Review of the first landing
 ---------------------------
@@ -252,3 +252,21 @@ Review of the plan beyond the specification
      - minor
      - Moot without the ramp generator; the wake-up from VSS to the code is in the datasheet.
      - the wake plot in the datasheet.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - ss, bcs passives, 125 C, 3.0 V: bias-good trip 3.02 V at mean plus 3 sigma; some parts never wake.
+     - serious
+     - Replica pair device at the buffer pair's density.
+     - pulvid_crossing in CI, 30 samples; make crossings.
